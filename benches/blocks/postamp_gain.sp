@@ -1,0 +1,88 @@
+Postamp small-signal gain and stage bandwidths
+.option num_threads=1
+
+* SUPPLY AND BIAS
+Vdd vdd 0 {vdd}
+Ibias vdd ibias 1u
+Xbias ibias nb pb vdd 0 sdl_bias
+
+* DIFFERENCE AMPLIFIER MODEL, DARK
+Vrest src 0 dc 0.6 ac 1
+Rsource src in 100k
+Csource in 0 50f
+
+* POSTAMP AND COMPARATOR LOAD
+Vpost vdd vddpost 0
+Xpost in out ref nb pb vddpost 0 sdl_postamp
+Cout out 0 15f
+Cref ref 0 15f
+
+* THRESHOLD TRIM
+* The output stage rests with swing near ground on purpose. A small DC current into gout2,
+* found by the sweep below, brings swing to mid-supply so that its gain can be measured.
+Itrim 0 xpost.gout2 dc 0
+
+.control
+set num_threads=1
+op
+let supply_dark_ua = i(vpost)*1e6
+let ctl1_op = v(xpost.ctl1)
+let ctl2_op = v(xpost.ctl2)
+let sense1_err_mv = (v(xpost.sense1) - v(xpost.setp1))*1e3
+let sense2_err_mv = (v(xpost.sense2) - v(xpost.setp2))*1e3
+print ctl1_op ctl2_op sense1_err_mv sense2_err_mv v(in) v(xpost.setp1) v(xpost.n1a) v(xpost.n1b) v(xpost.gout1) v(xpost.setp2) v(xpost.gout2) v(out) v(ref) supply_dark_ua
+
+* linear chain at rest
+ac dec 20 100 1g
+let a_ls1 = mag(v(xpost.sense1)/v(in))
+let a_g1a = mag(v(xpost.n1a)/v(xpost.sense1))
+let a_g1b = mag(v(xpost.n1b)/v(xpost.n1a))
+let a_g1c = mag(v(xpost.gout1)/v(xpost.n1b))
+let a_ls2 = mag(v(xpost.sense2)/v(xpost.gout1))
+let a_g2a = mag(v(xpost.n2a)/v(xpost.sense2))
+let a_g2b = mag(v(xpost.gout2)/v(xpost.n2a))
+let a_lin = mag(v(xpost.gout2)/v(in))
+let z_sense1 = mag(v(xpost.sense1)/v(src))
+meas ac ls1_gain find a_ls1 at=500k
+meas ac g1a_gain find a_g1a at=500k
+meas ac g1b_gain find a_g1b at=500k
+meas ac g1c_gain find a_g1c at=500k
+meas ac ls2_gain find a_ls2 at=500k
+meas ac g2a_gain find a_g2a at=500k
+meas ac g2b_gain find a_g2b at=500k
+meas ac lin_gain find a_lin at=500k
+meas ac ls1_bw when a_ls1=0.7071*ls1_gain fall=last
+meas ac g1a_bw when a_g1a=0.7071*g1a_gain fall=last
+meas ac g1b_bw when a_g1b=0.7071*g1b_gain fall=last
+meas ac g1c_bw when a_g1c=0.7071*g1c_gain fall=last
+meas ac ls2_bw when a_ls2=0.7071*ls2_gain fall=last
+meas ac g2a_bw when a_g2a=0.7071*g2a_gain fall=last
+meas ac g2b_bw when a_g2b=0.7071*g2b_gain fall=last
+meas ac sense1_gain find z_sense1 at=500k
+meas ac loop1_hp when z_sense1=0.7071*sense1_gain rise=1
+let ls1_bw_mhz = ls1_bw/1e6
+let g1a_bw_mhz = g1a_bw/1e6
+let g1b_bw_mhz = g1b_bw/1e6
+let g1c_bw_mhz = g1c_bw/1e6
+let ls2_bw_mhz = ls2_bw/1e6
+let g2a_bw_mhz = g2a_bw/1e6
+let g2b_bw_mhz = g2b_bw/1e6
+let loop1_hp_khz = loop1_hp/1e3
+
+let lin_gain_db = db(lin_gain)
+print ls1_gain g1a_gain g1b_gain g1c_gain ls2_gain g2a_gain g2b_gain lin_gain_db
+print ls1_bw_mhz g1a_bw_mhz g1b_bw_mhz g1c_bw_mhz ls2_bw_mhz g2a_bw_mhz g2b_bw_mhz loop1_hp_khz
+
+* output stage at its switching point
+dc itrim -300n 300n 1n
+meas dc itrip when v(xpost.swing)=0.9 cross=1
+alter itrim dc = itrip
+op
+print v(xpost.swing) v(out)
+ac dec 20 100 1g
+let a_total = mag(v(xpost.swing)/v(in))
+meas ac total_gain find a_total at=500k
+let total_gain_db = db(total_gain)
+print total_gain_db
+.endc
+.end

@@ -1,0 +1,60 @@
+Postamp power-up with signal present
+.option num_threads=1
+.option method=gear reltol=1e-4
+.param amp=0.01 level=0.6
+
+* SUPPLY AND BIAS
+Vdd vdd 0 pwl(0 0 10u {vdd})
+Ibias vdd ibias 1u
+Xbias ibias nb pb vdd 0 sdl_bias
+
+* DIFFERENCE AMPLIFIER MODEL
+Vlevel rest 0 pwl(0 0 10u {level})
+Vchip src rest pulse({-amp} {amp} 0 20n 20n 980n 2u)
+Rsource src in 100k
+Csource in 0 50f
+
+* POSTAMP AND COMPARATOR LOAD
+Vpost vdd vddpost 0
+Xpost in out ref nb pb vddpost 0 sdl_postamp
+Cout out 0 15f
+Cref ref 0 15f
+
+.ic v(xpost.ctl1)=0 v(xpost.ctl2)=0
+
+.control
+set num_threads=1
+save v(xpost.ctl1) v(xpost.ctl2) v(xpost.sense1) v(xpost.sense2) v(xpost.setp1) v(xpost.setp2) i(vpost)
+foreach a 0.01 0.11
+  alterparam amp = $a
+  reset
+  tran 10n 200u uic
+  meas tran ctl1_final avg v(xpost.ctl1) from=170u to=200u
+  meas tran ctl2_final avg v(xpost.ctl2) from=170u to=200u
+  let hi1 = ctl1_final + 5m
+  let lo1 = ctl1_final - 5m
+  let hi2 = ctl2_final + 5m
+  let lo2 = ctl2_final - 5m
+  meas tran t1hi when v(xpost.ctl1)=hi1 cross=last
+  meas tran t1lo when v(xpost.ctl1)=lo1 cross=last
+  meas tran t2hi when v(xpost.ctl2)=hi2 cross=last
+  meas tran t2lo when v(xpost.ctl2)=lo2 cross=last
+  meas tran sense1_avg avg v(xpost.sense1) from=170u to=200u
+  meas tran setp1_avg avg v(xpost.setp1) from=170u to=200u
+  meas tran sense2_avg avg v(xpost.sense2) from=170u to=200u
+  meas tran setp2_avg avg v(xpost.setp2) from=170u to=200u
+  meas tran idd avg i(vpost) from=170u to=200u
+  meas tran ctl1_min min v(xpost.ctl1) from=170u to=200u
+  meas tran ctl1_max max v(xpost.ctl1) from=170u to=200u
+  meas tran ctl2_min min v(xpost.ctl2) from=170u to=200u
+  meas tran ctl2_max max v(xpost.ctl2) from=170u to=200u
+  let settle1_us = max(t1hi, t1lo)*1e6
+  let settle2_us = max(t2hi, t2lo)*1e6
+  let sense1_err_mv = (sense1_avg - setp1_avg)*1e3
+  let sense2_err_mv = (sense2_avg - setp2_avg)*1e3
+  let supply_ua = idd*1e6
+  echo amp $a
+  print settle1_us settle2_us ctl1_final ctl2_final sense1_err_mv sense2_err_mv supply_ua
+end
+.endc
+.end

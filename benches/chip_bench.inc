@@ -1,0 +1,31 @@
+* Shared by the chip benches: detector, supply, bias source and CHIP load
+
+.include $ROOT/ip/sdl_receiver.spice
+
+* DETECTOR
+* Both grids carry the diffusion tail, the light through a 1 us low-pass scaled by one.
+Rtail tx tail 1k
+Ctail tail 0 1n
+Glit pd_lit 0 tx 0 {ipp}
+Glit_tail pd_lit 0 tail 0 {ipp}
+Gdark_tail pd_dark 0 tail 0 {ipp}
+Cgrid_lit pd_lit 0 149f
+Cgrid_dark pd_dark 0 149f
+Dgrid_lit 0 pd_lit grid
+Dgrid_dark 0 pd_dark grid
+.model grid d is=1e-15 cjo=0
+.ic v(tail)=0.5
+
+* SUPPLY AND BIAS
+* The bench current ramps with the supply that feeds it.
+Vdd vdd 0 PWL(0 0 10u {vdd})
+Ibias vdd ibias PWL(0 0 10u 1u)
+Rbias vdd ibias 100meg
+Cbias vdd ibias 2p
+
+Xdut pd_lit pd_dark ibias chip vdd 0 sdl_receiver
+
+* CHIP LOAD
+Vload vload 0 PWL(0 0 10u {vdd})
+Xload chip 0 0 vload vload chip_load sky130_fd_sc_hd__inv_1
+Cwire chip 0 10f

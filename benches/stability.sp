@@ -1,0 +1,130 @@
+stability: TIA and replica-bias loop phase margins
+.option num_threads=1
+.include $ROOT/benches/dark_bench.inc
+
+* TEST CURRENTS
+* The TIA's margin comes from its two-port impedance matrix (two sweeps), each loop's
+* from the admittance at its capacitor, where the OTA output is a current source.
+Itia_in 0 pd_lit dc 0 ac 0
+Itia_out 0 xdut.lit dc 0 ac 0
+Iloop1 0 xdut.xpost.ctl1 dc 0 ac 0
+Iloop2 0 xdut.xpost.ctl2 dc 0 ac 0
+
+.control
+* Loop state lives in the const plot, which every sweep's plot can see.
+setplot const
+let dc_input = vector(3)
+let dc_input[1] = 0.3e-6
+let dc_input[2] = 1.8e-6
+let margins = vector(5)
+let loop_in_range = vector(2)
+
+let case = 0
+while case < 5
+  if case < 3
+    let current = dc_input[case]
+    alter iph_lit dc = $&current
+    alter @itia_in[acmag] = 1
+    alter @itia_out[acmag] = 0
+    ac dec 40 1k 1g
+    let z11 = v(pd_lit)
+    let z21 = v(xdut.lit)
+    set first = $curplot
+    alter @itia_in[acmag] = 0
+    alter @itia_out[acmag] = 1
+    ac dec 40 1k 1g
+    let z12 = v(pd_lit)
+    let z22 = v(xdut.lit)
+    let z11 = {$first}.z11
+    let z21 = {$first}.z21
+    alter @itia_out[acmag] = 0
+
+    * return ratio of the input device
+    let det = z11 * z22 - z12 * z21
+    let y11 = z22 / det
+    let y12 = -z12 / det
+    let y21 = -z21 / det
+    let y22 = z11 / det
+    let zp12 = -y12 / (y11 * y22 - y12 * y12)
+    let t = (y21 - y12) * zp12
+  else
+    * A loop pinned at a rail shows only its OTA's output conductance at E, which
+    * reads as a healthy integrator, so its margin is left out unless the loop is in range.
+    alter iph_lit dc = 0
+    op
+    if case = 3
+      let control = v(xdut.xpost.ctl1)
+      let error = v(xdut.xpost.sense1) - v(xdut.xpost.setp1)
+    else
+      let control = v(xdut.xpost.ctl2)
+      let error = v(xdut.xpost.sense2) - v(xdut.xpost.setp2)
+    end
+    let in_range = (control gt 0.1) & (control lt v(vdd) - 0.1) & (abs(error) lt 0.02)
+    let const.loop_in_range[case - 3] = in_range
+    if case = 3
+      alter @iloop1[acmag] = 1
+      ac dec 40 100 100meg
+      let y = 1 / v(xdut.xpost.ctl1)
+      alter @iloop1[acmag] = 0
+    else
+      alter @iloop2[acmag] = 1
+      ac dec 40 100 100meg
+      let y = 1 / v(xdut.xpost.ctl2)
+      alter @iloop2[acmag] = 0
+    end
+    let omega = 2 * pi * real(frequency)
+    let top = length(omega) - 1
+    let capacitance = imag(y[top]) / omega[top]
+    let t = (y - j(omega) * capacitance) / (j(omega) * capacitance)
+  end
+
+  * least margin over the unity crossings
+  * A loop whose phase starts above 45 degrees feeds back positively, so its phase is
+  * taken from -180 and its margin comes out negative.
+  let magnitude = mag(t)
+  let phase = cph(t) * 180 / pi
+  if phase[0] > 45
+    let phase = phase - 360
+  end
+  let margin = 1e3
+  let k = 1
+  while k < length(magnitude)
+    if magnitude[k - 1] >= 1 & magnitude[k] < 1
+      let fraction = ln(magnitude[k - 1]) / (ln(magnitude[k - 1]) - ln(magnitude[k]))
+      let crossing = 180 + phase[k - 1] + fraction * (phase[k] - phase[k - 1])
+      if crossing < margin
+        let margin = crossing
+      end
+    end
+    let k = k + 1
+  end
+  let margins[case] = margin
+  let case = case + 1
+end
+
+* A margin of 1000 means no unity crossing was found, and the figure is left out.
+let tia = max(margins[0], max(margins[1], margins[2]))
+if tia < 1e3
+  let tia = min(margins[0], min(margins[1], margins[2]))
+  echo "tia_pm_deg = $&tia"
+end
+let tia_0u = margins[0]
+let tia_0u3 = margins[1]
+let tia_1u8 = margins[2]
+let loop1 = margins[3]
+let loop2 = margins[4]
+let loop1_in_range = loop_in_range[0]
+let loop2_in_range = loop_in_range[1]
+echo "tia_pm_0u_deg = $&tia_0u"
+echo "tia_pm_0u3_deg = $&tia_0u3"
+echo "tia_pm_1u8_deg = $&tia_1u8"
+echo "loop1_in_range = $&loop1_in_range"
+echo "loop2_in_range = $&loop2_in_range"
+if loop1 < 1e3 & loop1_in_range > 0
+  echo "loop1_pm_deg = $&loop1"
+end
+if loop2 < 1e3 & loop2_in_range > 0
+  echo "loop2_pm_deg = $&loop2"
+end
+.endc
+.end

@@ -1,0 +1,200 @@
+"""Chip errors, pulse-width distortion and loop settling of a chip bench run."""
+
+import argparse
+import os
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+
+from downlink.stimulus import chip_stream
+from downlink.waveform import WaveformError, read_columns
+
+SCORE_START = 150e-6
+SCORED_CHIPS = 254
+LATENCY_EDGES = 8
+
+
+class MeasurementError(Exception):
+    pass
+
+
+def crossings(time, value, threshold):
+    """Times of the rising and falling crossings of `threshold`, linearly interpolated."""
+    above = value > threshold
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    fraction = (threshold - value[index]) / (value[index + 1] - value[index])
+    times = time[index] + fraction * (time[index + 1] - time[index])
+    rising = above[index + 1]
+    return times[rising], times[~rising]
+
+
+def transmitted_edges(chips, chip_time):
+    step = np.diff(chips.astype(int))
+    boundaries = (np.arange(step.size) + 1) * chip_time
+    return boundaries[step > 0], boundaries[step < 0]
+
+
+def latency(received, transmitted, chip_time, start, edges=LATENCY_EDGES):
+    """Median delay of the first received edges after `start` behind the latest
+    transmitted edge of the same direction. Delays of a chip or more are not used,
+    and with none left the latency is zero."""
+    delays = []
+    for rx_edges, tx_edges in zip(received, transmitted):
+        for edge in rx_edges[rx_edges >= start][:edges]:
+            earlier = tx_edges[tx_edges <= edge]
+            if earlier.size:
+                delays.append(edge - earlier[-1])
+    delays = np.array([d for d in delays if d < chip_time])
+    return float(np.median(delays)) if delays.size else 0.0
+
+
+def sample_chips(time, value, threshold, chip_time, first, count, delay):
+    centres = (np.arange(first, first + count) + 0.5) * chip_time + delay
+    if centres[-1] > time[-1]:
+        raise MeasurementError(f"waveform ends at {time[-1]:.4g} s, before the last chip at {centres[-1]:.4g} s")
+    return (np.interp(centres, time, value) > threshold).astype(np.int8)
+
+
+def pulses(edge_times, levels_after, start, stop):
+    """(begin, end, level) of every pulse between consecutive edges, wholly in [start, stop]."""
+    result = []
+    for index in range(len(edge_times) - 1):
+        begin, end = edge_times[index], edge_times[index + 1]
+        if begin >= start and end <= stop:
+            result.append((begin, end, levels_after[index]))
+    return result
+
+
+def merge_edges(rising, falling):
+    times = np.concatenate([rising, falling])
+    levels = np.concatenate([np.ones(rising.size, int), np.zeros(falling.size, int)])
+    order = np.argsort(times, kind="stable")
+    return times[order], levels[order]
+
+
+def pulse_width_distortion(rx_rising, rx_falling, tx_rising, tx_falling, delay, chip_time, start, stop):
+    """Largest deviation of a received pulse from its transmitted width, in chips.
+
+    Received edges are moved back by the latency. A received pulse is compared with
+    the transmitted pulse of its level at its midpoint; one that lands in a pulse of
+    the other level is spurious and counts its whole width. A transmitted pulse with
+    no received pulse of its level centred in it is missed and counts its whole width."""
+    tx = pulses(*merge_edges(tx_rising, tx_falling), start, stop)
+    rx_times, rx_levels = merge_edges(rx_rising - delay, rx_falling - delay)
+    rx = pulses(rx_times, rx_levels, start - chip_time, stop + chip_time)
+    if not tx:
+        raise MeasurementError("no transmitted pulse in the scored window")
+    worst = 0.0
+    for begin, end, level in rx:
+        middle = (begin + end) / 2
+        if not start <= middle <= stop:
+            continue
+        home = [p for p in tx if p[0] <= middle < p[1]]
+        if home and home[0][2] == level:
+            worst = max(worst, abs((end - begin) - (home[0][1] - home[0][0])))
+        elif home:
+            worst = max(worst, end - begin)
+    for begin, end, level in tx:
+        if not any(begin <= (b + e) / 2 < end and l == level for b, e, l in rx):
+            worst = max(worst, end - begin)
+    return worst / chip_time
+
+
+@dataclass
+class ChipResult:
+    errors: int
+    pwd: float
+    latency: float
+
+
+def score_chips(time, chip, vdd, chip_rate, start=SCORE_START, count=SCORED_CHIPS):
+    """Chip errors and pulse-width distortion (in chips) of the CHIP waveform."""
+    chip_time = 1.0 / chip_rate
+    first = int(np.ceil(start / chip_time - 1e-9))
+    window_start, window_stop = first * chip_time, (first + count) * chip_time
+    sent = chip_stream(first + count + 2)
+    tx_rising, tx_falling = transmitted_edges(sent, chip_time)
+    rx_rising, rx_falling = crossings(time, chip, vdd / 2)
+    delay = latency((rx_rising, rx_falling), (tx_rising, tx_falling), chip_time, window_start)
+    if time[-1] < window_stop + delay:
+        raise MeasurementError(f"waveform ends at {time[-1]:.4g} s, before the last scored pulse "
+                               f"is received at {window_stop + delay:.4g} s")
+    received = sample_chips(time, chip, vdd / 2, chip_time, first, count, delay)
+    errors = int(np.count_nonzero(received != sent[first:first + count]))
+    pwd = pulse_width_distortion(rx_rising, rx_falling, tx_rising, tx_falling, delay, chip_time,
+                                 window_start, window_stop)
+    return ChipResult(errors, pwd, delay)
+
+
+def settle_time(time, controls, sensed, vdd, start, stop, band=5e-3, margin=0.1, tolerance=20e-3):
+    """Last time any control voltage leaves a band around its mean over [start, stop].
+
+    Raises MeasurementError, so no figure is printed, when a control voltage comes
+    within `margin` of a rail or a sensed node's mean is off its set-point by more
+    than `tolerance` over that period."""
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 2:
+        raise MeasurementError("too few samples in the scored period")
+    latest = 0.0
+    for name, control in controls.items():
+        low, high = control[window].min(), control[window].max()
+        if low < margin or high > vdd - margin:
+            raise MeasurementError(f"{name} spans {low:.3f} to {high:.3f} V, within {margin} V of a rail")
+        mean = control[window].mean()
+        outside = np.nonzero(np.abs(control - mean) > band)[0]
+        if outside.size:
+            latest = max(latest, time[min(outside[-1] + 1, time.size - 1)])
+    for name, (node, setpoint) in sensed.items():
+        error = np.mean(node[window] - setpoint[window])
+        if abs(error) > tolerance:
+            raise MeasurementError(f"{name} sits {error * 1e3:.1f} mV off its set-point")
+    return latest
+
+
+LOOP_COLUMNS = ["ctl1", "ctl2", "sense1", "sense2", "setp1", "setp2"]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", help="the run folder, holding chip.dat and loops.dat")
+    parser.add_argument("--rate", type=float, default=1e6, help="chip rate in chip/s")
+    parser.add_argument("--vdd", type=float, default=None, help="default: $SIGNOFF_VDD")
+    parser.add_argument("--pwd", action="store_true", help="print pwd_pct")
+    parser.add_argument("--settle", action="store_true", help="print settle_us")
+    args = parser.parse_args(argv)
+    vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
+    chip_time = 1.0 / args.rate
+    stop = SCORE_START + SCORED_CHIPS * chip_time
+
+    try:
+        wave = read_columns(os.path.join(args.folder, "chip.dat"), ["time", "chip"])
+        result = score_chips(wave["time"], wave["chip"], vdd, args.rate)
+    except (WaveformError, MeasurementError) as error:
+        print(f"chips: {error}", file=sys.stderr)
+        return 1
+    print(f"chip_errors = {result.errors}")
+    print(f"latency_ns = {result.latency * 1e9:.1f}")
+    if args.pwd:
+        print(f"pwd_pct = {result.pwd * 100:.2f}")
+
+    if args.settle:
+        try:
+            loops = read_columns(os.path.join(args.folder, "loops.dat"), ["time"] + LOOP_COLUMNS)
+            settle = settle_time(
+                loops["time"],
+                {"ctl1": loops["ctl1"], "ctl2": loops["ctl2"]},
+                {"sense1": (loops["sense1"], loops["setp1"]), "sense2": (loops["sense2"], loops["setp2"])},
+                vdd, SCORE_START, stop)
+        except WaveformError as error:
+            print(f"settle: {error}", file=sys.stderr)
+            return 1
+        except MeasurementError as error:
+            print(f"settle_us not printed: {error}")
+        else:
+            print(f"settle_us = {settle * 1e6:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,123 @@
+import numpy as np
+import pytest
+
+from downlink import chips
+from downlink.stimulus import chip_stream, manchester, prbs7
+
+RATE = 1e6
+CHIP = 1.0 / RATE
+VDD = 1.8
+
+
+def received(delay=0.3 * CHIP, widen=0.0, invert=False, flip=None, rise=5e-9, stop=405e-6):
+    """CHIP as a receiver would drive it: delayed, high pulses widened by `widen`."""
+    sent = chip_stream(int(stop / CHIP) + 1).copy()
+    if flip is not None:
+        sent[flip] ^= 1
+    if invert:
+        sent = 1 - sent
+    tx_rising, tx_falling = chips.transmitted_edges(sent, CHIP)
+    edges = np.concatenate([tx_rising + delay - widen / 2, tx_falling + delay + widen / 2])
+    levels = np.concatenate([np.ones(tx_rising.size), np.zeros(tx_falling.size)])
+    order = np.argsort(edges)
+    time, value = [0.0], [VDD * sent[0]]
+    for edge, level in zip(edges[order], levels[order]):
+        if edge + rise >= stop:
+            break
+        time += [edge - rise / 2, edge + rise / 2]
+        value += [VDD * (1 - level), VDD * level]
+    time.append(stop)
+    value.append(value[-1])
+    return np.array(time), np.array(value)
+
+
+def test_prbs7_period_and_pulses():
+    bits = prbs7(254)
+    assert np.array_equal(bits[:127], bits[127:])
+    period = manchester(prbs7())
+    assert period.size == 254 and period.sum() == 127
+    starts = np.diff(np.concatenate([[0], period, [0]])) == 1
+    assert np.count_nonzero(starts) == 95
+
+
+def test_clean_stream_has_no_errors():
+    time, value = received()
+    result = chips.score_chips(time, value, VDD, RATE)
+    assert result.errors == 0
+    assert result.latency == pytest.approx(0.3 * CHIP, abs=1e-9)
+    assert result.pwd == pytest.approx(0.0, abs=1e-3)
+
+
+def test_pulse_widening_is_measured_not_halved_or_doubled():
+    time, value = received(widen=0.05 * CHIP)
+    result = chips.score_chips(time, value, VDD, RATE)
+    assert result.errors == 0
+    assert result.pwd == pytest.approx(0.05, abs=2e-3)
+
+
+def test_narrowing_counts_the_same_as_widening():
+    time, value = received(widen=-0.08 * CHIP)
+    assert chips.score_chips(time, value, VDD, RATE).pwd == pytest.approx(0.08, abs=2e-3)
+
+
+def test_inverted_stream_is_all_errors():
+    time, value = received(invert=True)
+    result = chips.score_chips(time, value, VDD, RATE)
+    assert result.errors == 254
+
+
+def test_one_flipped_chip_is_one_error_and_a_full_chip_of_distortion():
+    time, value = received(flip=200)
+    result = chips.score_chips(time, value, VDD, RATE)
+    assert result.errors == 1
+    assert result.pwd >= 0.99
+
+
+def test_latency_of_a_chip_or_more_is_not_searched():
+    time, value = received(delay=1.3 * CHIP)
+    result = chips.score_chips(time, value, VDD, RATE)
+    assert result.latency < CHIP
+    assert result.errors > 50
+
+
+def test_stuck_output_scores_errors():
+    time = np.array([0.0, 405e-6])
+    result = chips.score_chips(time, np.zeros(2), VDD, RATE)
+    assert result.errors == 127
+
+
+@pytest.mark.parametrize("stop", [300e-6, 404.2e-6])
+def test_waveform_that_ends_before_the_last_received_pulse_fails(stop):
+    time, value = received(stop=stop)
+    with pytest.raises(chips.MeasurementError, match="ends"):
+        chips.score_chips(time, value, VDD, RATE)
+
+
+def loop_waves(settle1, settle2, ctl=(0.9, 1.0), offset=(0.0, 0.0), stop=404e-6):
+    time = np.linspace(0, stop, 40401)
+    controls = {}
+    for name, settle, final in zip(("ctl1", "ctl2"), (settle1, settle2), ctl):
+        controls[name] = np.where(time < settle, final * time / settle, final)
+    setpoint = np.full_like(time, 0.6)
+    sensed = {f"sense{n}": (setpoint + offset[n - 1], setpoint) for n in (1, 2)}
+    return time, controls, sensed
+
+
+@pytest.mark.parametrize("first,second", [(60e-6, 110e-6), (110e-6, 60e-6)])
+def test_settle_takes_the_slower_loop_in_either_order(first, second):
+    time, controls, sensed = loop_waves(first, second)
+    settle = chips.settle_time(time, controls, sensed, VDD, 150e-6, 404e-6)
+    assert settle == pytest.approx(max(first, second), abs=1e-6)
+
+
+def test_settle_refuses_a_control_at_a_rail():
+    time, controls, sensed = loop_waves(60e-6, 80e-6, ctl=(0.05, 1.0))
+    with pytest.raises(chips.MeasurementError, match="rail"):
+        chips.settle_time(time, controls, sensed, VDD, 150e-6, 404e-6)
+
+
+@pytest.mark.parametrize("offset", [(0.03, 0.0), (0.0, -0.03)])
+def test_settle_refuses_a_sensed_node_off_its_setpoint(offset):
+    time, controls, sensed = loop_waves(60e-6, 80e-6, offset=offset)
+    with pytest.raises(chips.MeasurementError, match="set-point"):
+        chips.settle_time(time, controls, sensed, VDD, 150e-6, 404e-6)
