@@ -4,8 +4,8 @@
 
 * INPUT PAIR
 XMT tail PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 1 uA tail from PB
-XM1 left INP tail VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; PMOS pair takes REF near an NMOS threshold
-XM2 right INN tail VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matched to XM1
+XM1 left INP tail VDD sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; wide and short, so its low Vsg leaves the tail room with REF near an NMOS threshold at 1.62 V
+XM2 right INN tail VDD sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; matched to XM1
 
 * HYSTERESIS LOADS
 XM3 left left VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; diode load

@@ -5,26 +5,29 @@
 * LOOP 1 LEVEL SHIFT
 * IN rests at an NMOS gate-source voltage, so no device gated by IN has room for source
 * degeneration. A multi-tanh doublet keeps its tails at vr1 minus one gate-source voltage and
-* stays linear to about 110 mV without a resistor drop.
-XL1A1 da1 IN tail1a VSS sky130_fd_pr__nfet_01v8 W=37 L=0.5 ad=10.73 as=10.73 pd=74.58 ps=74.58 ; 3.7 times XL1B1, sets the doublet offset
-XL1B1 sense1 vr1 tail1a VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; wide for a low gate-source voltage, tails near 0.13 V
+* stays linear to about 85 mV without a resistor drop.
+XL1A1 da1 IN tail1a VSS sky130_fd_pr__nfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 2 times XL1B1, 20% more gain than the 3.7 ratio for 85 mV of range
+XL1B1 sense1 vr1 tail1a VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; wide for a low gate-source voltage, tails near 0.1 V
 XL1A2 da1 IN tail1b VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; mirror image of XL1B1
-XL1B2 sense1 vr1 tail1b VSS sky130_fd_pr__nfet_01v8 W=37 L=0.5 ad=10.73 as=10.73 pd=74.58 ps=74.58 ; mirror image of XL1A1
-XL1SA tail1a NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 0.55 uA tail
+XL1B2 sense1 vr1 tail1b VSS sky130_fd_pr__nfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; mirror image of XL1A1
+XL1SA tail1a NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 0.62 uA tail
 XL1SB tail1b NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; copy of XL1SA
-XL1PA da1 PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2.6 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matches the tail current, so cm1 carries only its own feed
-XL1PB sense1 PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2.6 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; copy of XL1PA
-XR1LA da1 cm1 VSS sky130_fd_pr__res_high_po w=0.35 l=401 ; 400 kohm, equals XR1LB in parallel with F above the F corner
-XR1LB sense1 cm1 VSS sky130_fd_pr__res_high_po w=0.35 l=501 ; 500 kohm, gain about 2 from IN
-XL1C cm1 cm1 VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; same current density as a gain stage, cm1 near setp1
+XL1PA da1 PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.62 uA, equal to a tail so sense1 limits evenly about cm1
+XL1PB sense1 PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; copy of XL1PA
+XR1LA da1 cm1 VSS sky130_fd_pr__res_high_po w=0.35 l=491 ; 490 kohm, equals XR1LB in parallel with F above the F corner
+XR1LB sense1 cm1 VSS sky130_fd_pr__res_high_po w=0.35 l=651 ; 650 kohm, gain 2.5 from IN, sense1 pole near 1.8 MHz
+XL1C cm1 cm1 VSS VSS sky130_fd_pr__nfet_01v8 W=7 L=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; cm1 at setp1 with only the XL1PC feed
 XL1PC cm1 PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=6 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.29 uA feed for XL1C
 
 * LOOP 1 THRESHOLD CONTROL
 * ctl1 sets a current in XV1C that lifts vr1 through XV1RV and XV1D. vr1 is the doublet's
-* reference, so the threshold moves about 0.3 V/V (falling with ctl1) and E sees only a gate.
-XV1RC VDD source1 VSS sky130_fd_pr__res_high_po w=0.35 l=2005 ; 2 Mohm degeneration, sets the control slope
-XV1C vr1 ctl1 source1 VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; control device, off above about 0.9 V of ctl1
-XV1P vr1 PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.1 uA keeps vr1 defined when XV1C is off
+* reference, so the threshold falls with ctl1 and E sees only a gate. The slope is 0.56 V/V
+* rather than 0.3 because the pattern moves the mean of IN at 200 nA and loop 1 follows it, so
+* a steeper slope keeps ctl1 in a narrower band. It also centres ctl1 near 0.65 V, which is
+* close to the OTA mirror and keeps its systematic offset small.
+XV1RC VDD source1 VSS sky130_fd_pr__res_high_po w=0.35 l=851 ; 850 kohm degeneration, sets the 0.56 V/V slope
+XV1C vr1 ctl1 source1 VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; control device, fades out above 0.95 V of ctl1
+XV1P vr1 PB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 64 nA keeps vr1 defined when XV1C is off, small for a low floor
 XV1RV vr1 diode1 VSS sky130_fd_pr__res_high_po w=0.35 l=601 ; 600 kohm, sets the vr1 range
 XV1D diode1 diode1 VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; diode, vr1 near 0.6 V at the middle of the range
 XV1F vr1 VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF, filters the noise of the control path above 110 kHz
@@ -33,36 +36,44 @@ XV1F vr1 VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF, filters the noise 
 * Each gain stage is an NMOS input with a PMOS source and an NMOS diode (gain = W ratio,
 * set-point = an NMOS gate-source voltage). Two devices in the stack fit 1.62 V, where a
 * starved inverter with a PMOS input does not. G1a is three units in parallel for matching.
+* Every stage and the replica hold 7 squares at L = 1 in total, so their set-points agree
+* whatever the split. The diodes are drawn at L = 2 for area, and an L = 2 device carries
+* 1.74 times the current of an L = 1 device of the same W/L, so W = 1.61 at L = 2 stands for
+* 1.4 at L = 1. Longer diodes load the stage outputs enough to push the delay at 2 Mchip/s
+* past a chip.
+* G1a has gain 4 so that G1b refers to sense1 at a quarter. G1b and G1c have gain 1.5 to
+* hold the gain to gout1 near 10, where a 3 sigma offset still leaves gout1 in its linear
+* range and the transimpedance used to refer it does not collapse.
 XG1A1P n1a PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=6 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.29 uA unit, long for current matching
-XG1A1N n1a sense1 VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 15 um2 over three units, 0.9 mV sigma
-XG1A1D n1a n1a VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; gain 2.5 by W ratio
+XG1A1N n1a sense1 VSS VSS sky130_fd_pr__nfet_01v8 W=5.6 L=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 ; 17 um2 over three units, the sense1 load sets the limit
+XG1A1D n1a n1a VSS VSS sky130_fd_pr__nfet_01v8 W=1.61 L=2 ad=0.4669 as=0.4669 pd=3.8 ps=3.8 ; 1.4 squares at L = 1, gain 4
 XG1A2P n1a PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=6 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; unit 2 of G1a
-XG1A2N n1a sense1 VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; unit 2 of G1a
-XG1A2D n1a n1a VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit 2 of G1a
+XG1A2N n1a sense1 VSS VSS sky130_fd_pr__nfet_01v8 W=5.6 L=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 ; unit 2 of G1a
+XG1A2D n1a n1a VSS VSS sky130_fd_pr__nfet_01v8 W=1.61 L=2 ad=0.4669 as=0.4669 pd=3.8 ps=3.8 ; unit 2 of G1a
 XG1A3P n1a PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=6 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; unit 3 of G1a
-XG1A3N n1a sense1 VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; unit 3 of G1a
-XG1A3D n1a n1a VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit 3 of G1a
+XG1A3N n1a sense1 VSS VSS sky130_fd_pr__nfet_01v8 W=5.6 L=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 ; unit 3 of G1a
+XG1A3D n1a n1a VSS VSS sky130_fd_pr__nfet_01v8 W=1.61 L=2 ad=0.4669 as=0.4669 pd=3.8 ps=3.8 ; unit 3 of G1a
 * G1a carries no low clamp because its input swings 220 mV at 200 nA and the clamp would
 * then draw microamperes. Its output falls to about 30 mV instead.
 XG1BP n1b PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=6 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; unit current
-XG1BN n1b n1a VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; unit, same density as G1a
-XG1BD n1b n1b VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit diode
+XG1BN n1b n1a VSS VSS sky130_fd_pr__nfet_01v8 W=4.2 L=1 ad=1.218 as=1.218 pd=8.98 ps=8.98 ; gain 1.5 split of the 7 squares
+XG1BD n1b n1b VSS VSS sky130_fd_pr__nfet_01v8 W=3.22 L=2 ad=0.9338 as=0.9338 pd=7.02 ps=7.02 ; 2.8 squares at L = 1
 XG1BC VDD vclamp n1b VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; low clamp about 130 mV under the set-point
 XG1CP gout1 PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=6 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; unit current
-XG1CN gout1 n1b VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; unit, same density as G1a
-XG1CD gout1 gout1 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit diode
+XG1CN gout1 n1b VSS VSS sky130_fd_pr__nfet_01v8 W=4.2 L=1 ad=1.218 as=1.218 pd=8.98 ps=8.98 ; as XG1BN
+XG1CD gout1 gout1 VSS VSS sky130_fd_pr__nfet_01v8 W=3.22 L=2 ad=0.9338 as=0.9338 pd=7.02 ps=7.02 ; as XG1BD
 XG1CC VDD vclamp gout1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; low clamp about 130 mV under the set-point
 
 * LOOP 1 REPLICA
 XR1AP setp1 PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=6 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; copy of G1a, beside it in layout
-XR1AN setp1 setp1 VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; copy of XG1A1N
-XR1AD setp1 setp1 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; copy of XG1A1D
+XR1AN setp1 setp1 VSS VSS sky130_fd_pr__nfet_01v8 W=5.6 L=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 ; copy of XG1A1N
+XR1AD setp1 setp1 VSS VSS sky130_fd_pr__nfet_01v8 W=1.61 L=2 ad=0.4669 as=0.4669 pd=3.8 ps=3.8 ; copy of XG1A1D
 XR1BP setp1 PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=6 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; unit 2 of the replica
-XR1BN setp1 setp1 VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; unit 2 of the replica
-XR1BD setp1 setp1 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit 2 of the replica
+XR1BN setp1 setp1 VSS VSS sky130_fd_pr__nfet_01v8 W=5.6 L=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 ; unit 2 of the replica
+XR1BD setp1 setp1 VSS VSS sky130_fd_pr__nfet_01v8 W=1.61 L=2 ad=0.4669 as=0.4669 pd=3.8 ps=3.8 ; unit 2 of the replica
 XR1CP setp1 PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=6 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; unit 3 of the replica
-XR1CN setp1 setp1 VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; unit 3 of the replica
-XR1CD setp1 setp1 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit 3 of the replica
+XR1CN setp1 setp1 VSS VSS sky130_fd_pr__nfet_01v8 W=5.6 L=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 ; unit 3 of the replica
+XR1CD setp1 setp1 VSS VSS sky130_fd_pr__nfet_01v8 W=1.61 L=2 ad=0.4669 as=0.4669 pd=3.8 ps=3.8 ; unit 3 of the replica
 
 * LOOP 1 FILTER
 * The 2 Mohm resistor is split in four so that sense1 sees a quarter of its substrate
@@ -71,26 +82,35 @@ XF1A sense1 filt1a VSS sky130_fd_pr__res_high_po w=0.35 l=501 ; 500 kohm segment
 XF1B filt1a filt1b VSS sky130_fd_pr__res_high_po w=0.35 l=501 ; segment
 XF1C filt1b filt1c VSS sky130_fd_pr__res_high_po w=0.35 l=501 ; segment
 XF1D filt1c filt1 VSS sky130_fd_pr__res_high_po w=0.35 l=501 ; segment
-XF1 filt1 VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF, F corner 40 kHz
+XF1 filt1 VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; 0.45 pF, with the OTA gate the corner is 66 kHz
 
 * LOOP 1 OTA
-XO1T otail1 PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=12 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.14 uA tail, about 1.5 uS and 14 mV/us on E
-XO1A omirror1 setp1 otail1 VDD sky130_fd_pr__pfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; weak inversion, 200 um2 for 0.6 mV pair sigma
-XO1B ctl1 filt1 otail1 VDD sky130_fd_pr__pfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; matched to XO1A
-XO1M omirror1 omirror1 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long mirror, low gm so its mismatch refers small
-XO1N ctl1 omirror1 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matched to XO1M
+* The mirror is degenerated so that its mismatch refers to the input at 30 to 40%, and
+* the tail is small because the steep control slope and the LS1 gain of 2.5 would otherwise
+* put the crossover above 18 kHz.
+XO1T otail1 PB VDD VDD sky130_fd_pr__pfet_01v8 W=1.6 L=16 ad=0.464 as=0.464 pd=3.78 ps=3.78 ; 42 nA tail, crossover 13.6 kHz
+XO1A omirror1 setp1 otail1 VDD sky130_fd_pr__pfet_01v8 W=40 L=10 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; weak inversion, 400 um2 for 0.4 mV pair sigma
+XO1B ctl1 filt1 otail1 VDD sky130_fd_pr__pfet_01v8 W=40 L=10 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; matched to XO1A
+XO1M omirror1 omirror1 mirror1a VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long mirror
+XO1N ctl1 omirror1 mirror1b VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matched to XO1M
+XO1RM mirror1a VSS VSS sky130_fd_pr__res_high_po w=0.35 l=3001 ; 3 Mohm, mirror gm falls to 30 to 40%
+XO1RN mirror1b VSS VSS sky130_fd_pr__res_high_po w=0.35 l=3001 ; matched to XO1RM
 
 * LOOP 1 CAPACITOR
-XE1A ctl1 VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 ; 2.5 pF unit of E, 10 pF in all
-XE1B ctl1 VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 ; unit of E
-XE1C ctl1 VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 ; unit of E
-XE1D ctl1 VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 ; unit of E
+* A third of E returns to VDD. At power-up ctl1 then starts near 0.6 V, close to where it
+* settles, instead of slewing from ground on a 42 nA tail. It also lets ctl1 follow VDD, which
+* XV1C refers to.
+XE1A ctl1 VDD sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6 ; 1.65 pF to VDD
+XE1B ctl1 VDD sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6 ; 1.65 pF to VDD
+XE1C ctl1 VSS sky130_fd_pr__cap_mim_m3_1 w=33.3 l=33.3 ; 2.2 pF, 10 pF in all
+XE1D ctl1 VSS sky130_fd_pr__cap_mim_m3_1 w=33.3 l=33.3 ; 2.2 pF, 10 pF in all
+XE1E ctl1 VSS sky130_fd_pr__cap_mim_m3_1 w=33.3 l=33.3 ; 2.2 pF, 10 pF in all
 
 * LOOP 2 LEVEL SHIFT
-* gout1 swings from about 0.37 to 0.56 V, so this pair is PMOS with resistive degeneration.
+* gout1 swings from about 0.39 to 0.55 V, so this pair is PMOS with resistive degeneration.
 XL2A da2 gout1 source2a VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; small, it loads gout1
 XL2B sense2 vr2 source2b VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matched to XL2A
-XR2D source2a source2b VSS sky130_fd_pr__res_high_po w=0.35 l=120 ; 120 kohm, linear over the limited gout1 swing
+XL2R source2a source2b VSS sky130_fd_pr__res_high_po w=0.35 l=120 ; 120 kohm, linear over the limited gout1 swing
 XL2TA source2a PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.35 uA tail
 XL2TB source2b PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; copy of XL2TA
 XL2SA da2 NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; sinks a little less than the tail
@@ -101,28 +121,32 @@ XL2C cm2 cm2 VSS VSS sky130_fd_pr__nfet_01v8 W=9 L=1 ad=2.61 as=2.61 pd=18.58 ps
 XL2PC cm2 PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=12 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.14 uA feed for XL2C
 
 * LOOP 2 THRESHOLD CONTROL
-XV2RC VDD source2 VSS sky130_fd_pr__res_high_po w=0.35 l=801 ; 800 kohm, steeper than loop 1 because XL2A has less gain
-XV2C vr2 ctl2 source2 VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; control device
-XV2P vr2 PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.1 uA keeps vr2 defined
-XV2RV vr2 diode2 VSS sky130_fd_pr__res_high_po w=0.35 l=301 ; 300 kohm, vr2 range
-XV2D diode2 diode2 VSS VSS sky130_fd_pr__nfet_01v8 W=80 L=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 ; low density, vr2 near 0.47 V
-XV2F vr2 VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF, as XV1F
+* vr2 sits near 0.44 V, within a diode drop of ground, so a diode under XV2RV would leave no
+* room for a steep slope. The resistor alone gives about 1 V/V. At 20 nA LS2 sees a limited
+* waveform whose duty moves with the input noise, and ctl2 follows its mean, so the ripple on
+* ctl2 falls in proportion to the slope.
+XV2RC VDD source2 VSS sky130_fd_pr__res_high_po w=0.35 l=1201 ; 1.2 Mohm degeneration, slope about 1 V/V at ctl2 = 0.7 V
+XV2C vr2 ctl2 source2 VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; control device, fades out above 1 V of ctl2
+XV2P vr2 PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.1 uA, floor of vr2 near 0.2 V
+XV2RV vr2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=2001 ; 2 Mohm, sets vr2 and the slope
+XV2F vr2 VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; 0.45 pF, a larger one adds a pole at 40 kHz to loop 2
 
 * LOOP 2 GAIN STAGES
-XG2AP n2a PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=6 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; unit current
+XG2AP n2a PB VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=12 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 0.27 uA unit, 192 um2 for current matching
 XG2AN n2a sense2 VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; unit
-XG2AD n2a n2a VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit diode
+XG2AD n2a n2a VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit diode, gain 2.5 by W ratio
 XG2AC VDD vclamp n2a VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; unit clamp
-XG2BP gout2 PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=6 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; unit current
-XG2BN gout2 n2a VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; unit
-XG2BD gout2 gout2 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit diode
+XG2BP gout2 PB VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=12 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; as XG2AP
+XG2BN gout2 n2a VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; as XG2AN
+XG2BD gout2 gout2 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as XG2AD
 XG2BC VDD vclamp gout2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; unit clamp
 
 * LOOP 2 REPLICA
-XR2P setp2 PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=12 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; half unit, 0.14 uA
-XR2N setp2 setp2 VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; half of the unit input
-XR2D setp2 setp2 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; half of the unit diode
-XR2C VDD vclamp setp2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; clamp as in G2a
+* A full unit, so that its clamp shifts setp2 exactly as the G2a clamp shifts its set-point.
+XR2P setp2 PB VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=12 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; copy of XG2AP
+XR2N setp2 setp2 VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; copy of XG2AN
+XR2D setp2 setp2 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; copy of XG2AD
+XR2C VDD vclamp setp2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; copy of XG2AC
 
 * LOOP 2 FILTER
 XF2A sense2 filt2a VSS sky130_fd_pr__res_high_po w=0.35 l=501 ; 500 kohm segment
@@ -132,17 +156,21 @@ XF2D filt2c filt2 VSS sky130_fd_pr__res_high_po w=0.35 l=501 ; segment
 XF2 filt2 VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF
 
 * LOOP 2 OTA
-XO2T otail2 PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=7 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.25 uA tail, more gm for the lower LS2 gain
-XO2A omirror2 setp2 otail2 VDD sky130_fd_pr__pfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; as XO1A
-XO2B ctl2 filt2 otail2 VDD sky130_fd_pr__pfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; matched to XO2A
-XO2M omirror2 omirror2 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as XO1M
-XO2N ctl2 omirror2 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matched to XO2M
+XO2T otail2 PB VDD VDD sky130_fd_pr__pfet_01v8 W=5.5 L=16 ad=1.595 as=1.595 pd=11.58 ps=11.58 ; 77 nA tail, crossover 9.8 kHz
+XO2A omirror2 setp2 otail2 VDD sky130_fd_pr__pfet_01v8 W=40 L=10 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; as XO1A
+XO2B ctl2 filt2 otail2 VDD sky130_fd_pr__pfet_01v8 W=40 L=10 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; matched to XO2A
+XO2M omirror2 omirror2 mirror2a VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as XO1M
+XO2N ctl2 omirror2 mirror2b VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matched to XO2M
+XO2RM mirror2a VSS VSS sky130_fd_pr__res_high_po w=0.35 l=3001 ; as XO1RM
+XO2RN mirror2b VSS VSS sky130_fd_pr__res_high_po w=0.35 l=3001 ; matched to XO2RM
 
 * LOOP 2 CAPACITOR
-XE2A ctl2 VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 ; 2.5 pF unit of E
-XE2B ctl2 VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 ; unit of E
-XE2C ctl2 VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 ; unit of E
-XE2D ctl2 VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 ; unit of E
+* Split as E of loop 1.
+XE2A ctl2 VDD sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6 ; 1.65 pF to VDD
+XE2B ctl2 VDD sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6 ; 1.65 pF to VDD
+XE2C ctl2 VSS sky130_fd_pr__cap_mim_m3_1 w=33.3 l=33.3 ; 2.2 pF, 10 pF in all
+XE2D ctl2 VSS sky130_fd_pr__cap_mim_m3_1 w=33.3 l=33.3 ; 2.2 pF, 10 pF in all
+XE2E ctl2 VSS sky130_fd_pr__cap_mim_m3_1 w=33.3 l=33.3 ; 2.2 pF, 10 pF in all
 
 * OUTPUT STAGE
 * The last stage has no diode. XON1 pulls down from gout2 and XOP1, XOP2 pull up through a

@@ -1,6 +1,6 @@
 comparator hysteresis and delay
 .option num_threads=1
-.param vref=0.55
+.param vref=0.5
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 1u
 Xbias ibias nb pb vdd 0 sdl_bias
@@ -13,7 +13,8 @@ tran 2n 23u
 meas tran up find v(inp) when v(out)={vdd/2} rise=1
 meas tran down find v(inp) when v(out)={vdd/2} fall=1
 let hyst_mv = (up - down) * 1000
-let centre_mv = ((up + down) / 2 - vref) * 1000
+let reference = v(inn)[0]
+let centre_mv = ((up + down) / 2 - reference) * 1000
 echo "hyst_mv = $&hyst_mv"
 echo "centre_mv = $&centre_mv"
 meas tran tr when v(out)={vdd/2} rise=2

@@ -1,4 +1,4 @@
-* sdl_diffamp ac response
+diffamp ac response
 .option num_threads=1
 
 * SUPPLY AND BIAS

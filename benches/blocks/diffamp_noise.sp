@@ -1,4 +1,4 @@
-* sdl_diffamp input noise
+diffamp input noise
 .option num_threads=1
 
 * SUPPLY AND BIAS

@@ -1,4 +1,4 @@
-* sdl_diffamp power-up settling
+diffamp power-up settling
 .option num_threads=1
 
 * SUPPLY AND BIAS

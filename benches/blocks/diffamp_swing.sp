@@ -1,4 +1,4 @@
-* sdl_diffamp swing at 200 nA and 2 uA
+diffamp swing at 200 nA and 2 uA
 .option num_threads=1
 
 * SUPPLY AND BIAS

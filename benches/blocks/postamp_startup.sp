@@ -31,14 +31,12 @@ foreach a 0.01 0.11
   tran 10n 200u uic
   meas tran ctl1_final avg v(xpost.ctl1) from=170u to=200u
   meas tran ctl2_final avg v(xpost.ctl2) from=170u to=200u
-  let hi1 = ctl1_final + 5m
-  let lo1 = ctl1_final - 5m
-  let hi2 = ctl2_final + 5m
-  let lo2 = ctl2_final - 5m
-  meas tran t1hi when v(xpost.ctl1)=hi1 cross=last
-  meas tran t1lo when v(xpost.ctl1)=lo1 cross=last
-  meas tran t2hi when v(xpost.ctl2)=hi2 cross=last
-  meas tran t2lo when v(xpost.ctl2)=lo2 cross=last
+  * Each control starts far outside its band, so the distance to its final value always
+  * crosses 5 mV, whereas a control that settles from one side never crosses the other edge.
+  let distance1 = abs(v(xpost.ctl1) - ctl1_final)
+  let distance2 = abs(v(xpost.ctl2) - ctl2_final)
+  meas tran t1 when distance1=5m cross=last
+  meas tran t2 when distance2=5m cross=last
   meas tran sense1_avg avg v(xpost.sense1) from=170u to=200u
   meas tran setp1_avg avg v(xpost.setp1) from=170u to=200u
   meas tran sense2_avg avg v(xpost.sense2) from=170u to=200u
@@ -48,8 +46,8 @@ foreach a 0.01 0.11
   meas tran ctl1_max max v(xpost.ctl1) from=170u to=200u
   meas tran ctl2_min min v(xpost.ctl2) from=170u to=200u
   meas tran ctl2_max max v(xpost.ctl2) from=170u to=200u
-  let settle1_us = max(t1hi, t1lo)*1e6
-  let settle2_us = max(t2hi, t2lo)*1e6
+  let settle1_us = t1*1e6
+  let settle2_us = t2*1e6
   let sense1_err_mv = (sense1_avg - setp1_avg)*1e3
   let sense2_err_mv = (sense2_avg - setp2_avg)*1e3
   let supply_ua = idd*1e6

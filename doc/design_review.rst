@@ -1,0 +1,126 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who saw only the requirements and the
+plan. Each fault below came with a worked failing case, and the plan was fixed before any block
+was sized. A second set of cases, found by reading the plan and the specification, follows in its
+own table. Results name the run that made them. Every figure here is from the schematic, since
+nothing is drawn yet.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by, present result
+   * - 1
+     - Loops that average the limited output lose their gain once light is present, so they
+       settle in 300 to 370 us and leave 9 to 14% of duty error at 150 us.
+     - high
+     - Each loop senses its first gain stage's input (sense1, sense2) and compares its average
+       with a replica of that stage (setp1, setp2). Nothing averages OUT.
+     - settle row (chips20n), settle_us of chips200n and chips2u, pwd_200n. @SETTLE@
+   * - 2
+     - A degenerated OTA cannot give a 10 kHz crossover and slew E in 40 us, and an adaptive
+       boost ripples E with the data.
+     - high
+     - Plain weak-inversion PMOS pairs with about 0.14 uA of tail and no boost, driving 10 pF.
+     - settle row and loop1_pm, loop2_pm at every corner. @LOOPS@
+   * - 3
+     - Holding OUT's average at REF turns 50 mV of REF error into 8.4% of a chip per pulse.
+     - high
+     - No loop holds OUT. REF is the threshold of a replica of the last stage, which has no
+       diode, so OUT swings rail to rail and REF errors act only through its sub-nanosecond edges.
+       The distortion is counted per pulse.
+     - pwd_200n at every corner. @PWD@
+   * - 4
+     - With R_f of 250 kohm the dark TIA cannot rise 0.52 V for the 1.8 uA tail at the 2 uA
+       row, and 32 chips a period are lost.
+     - high
+     - R_f is 200 kohm. The kit's pfet_01v8 threshold puts the TIA's rest level 0.96 V below
+       VDD at tt (tia_op), so the dark TIA rises 0.32 V at 1.8 uA with room to spare.
+     - errors_2u at every corner. @ERRORS2U@
+   * - 5
+     - The TIA's margin measured only at rest hides 25 to 37 degrees with DC input, where the
+       diode load cuts off.
+     - medium
+     - 25 fF of MIM across R_f. tia_pm_deg is the least margin at 0, 0.3 and 1.8 uA of DC input,
+       from the TIA's two-port return ratio with the real difference amplifier as load.
+     - tia_pm at every corner. @TIAPM@
+   * - 6
+     - settle_us passed a loop pinned at a rail, whose control voltage never leaves its band.
+     - medium
+     - The measurement prints settle_us only if each control voltage stays 100 mV inside the
+       rails and each sensed node's mean is within 20 mV of its set-point. The stability bench
+       likewise prints no loop margin for a loop out of range.
+     - settle row; the planted fault with the loop OTA's inputs swapped. @FAULT@
+   * - 7
+     - An offset taken at the comparator input could not fail, even for a dead loop.
+     - medium
+     - offset_na refers the DC error of each sensed node and each gain chain's output to the
+       input through its own 500 kHz transimpedance, and keeps the largest with its sign.
+     - offset row, 30 fixed-seed mismatch samples at tt. @OFFSET@
+   * - 8
+     - About 70 chain-length runs would take 212 CPU-minutes against 30 minutes on 8 cores.
+     - medium
+     - The offset, noise and stability benches start from an operating point. The planted fault
+       aims at the stability bench. One chain transient takes @CPU@ at tt.
+     - CI wall time, recorded in the README. @CIWALL@
+   * - 9
+     - F's resistor loaded a starved stage and made the duty follow the NB/PB mirror imbalance.
+     - medium
+     - F is 2 Mohm of res_high_po in four segments with 2 pF, at the level-shift output, which is
+       a multi-tanh doublet in loop 1 and a degenerated PMOS pair in loop 2.
+     - pwd_200n and settle. See rows 1 and 3.
+   * - 10
+     - Coupling settling and droop were not budgeted together: a 2 kHz coupling corner settles
+       past 150 us, and faster corners eat the eye at 20 nA.
+     - medium
+     - Coupling corner 4.9 kHz (diffamp_ac, tt) from a replica-biased active resistor. The
+       coupling nodes settle to 10 mV in 61 us (diffamp_settle, tt). Loop 1's high-pass corner
+       at sense1 is 6.6 kHz, so the two add to 11.5 kHz at tt.
+     - settle; errors_20n with injected noise; ber_model (the model is not built yet). @ERRORS20N@
+
+Cases from the second reading
+-----------------------------
+
+These cases were found by reading the plan and the specification. Each was checked with the
+shortest run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 30
+
+   * - #
+     - Case
+     - Finding and action
+     - Covered by, present result
+   * - 1
+     - The BER budget leaves out the noise above 2 MHz that the comparator still sees.
+     - Holds for the plan. The noise bench now also integrates to 100 MHz (in_noise_wide_na),
+       and the model, which is not built yet, must take its sigma from that figure.
+     - noise bench, in_noise_wide_na. @WIDE@ The model stays on the pending list.
+   * - 2
+     - The last gain stage cannot swing rail to rail, and no row covers REF or comparator
+       mismatch.
+     - The last stage was built without the diode, and OUT edges are under 1 ns
+       (postamp first-cut bench, tt). A check of OUT's high and low levels against REF plus the
+       comparator's offset and hysteresis under mismatch is not built yet.
+     - Still open, on the pending list (out_levels).
+   * - 3
+     - The BER model takes its offset from a corner run without mismatch, and a negative offset
+       improves the prediction.
+     - Holds for the plan. The model must use the magnitude of the 3 sigma offset from the
+       mismatch run (or the specification's 3 nA), plus the corner's systematic offset.
+     - Not built yet, on the pending list with the model.
+   * - 4
+     - At 2 uA the clipped lit TIA leaves almost no eye, and a clamp across R_f removes it.
+     - The TIA rests 0.96 V below VDD at tt and 1.03 V at ss_cold (tia_op), more than the 0.7 V
+       that the case asks for, because of the kit's PMOS threshold. No clamp is fitted.
+     - errors_2u at every corner. @ERRORS2U@
