@@ -25,53 +25,53 @@ Plan review
      - high
      - Each loop senses its first gain stage's input (sense1, sense2) and compares its average
        with a replica of that stage (setp1, setp2). Nothing averages OUT.
-     - settle row (chips20n), settle_us of chips200n and chips2u, pwd_200n. @SETTLE@
+     - settle row (chips20n), settle_us of chips200n and chips2u, pwd_200n. Sign-off run: settle 129.6 us at ss_cold, 51.1 us at tt (met). At tt chips200n and chips2u print 389.5 and 389.2 us, because ctl1 follows the pattern's mean by about 7 mV there, which no row binds.
    * - 2
      - A degenerated OTA cannot give a 10 kHz crossover and slew E in 40 us, and an adaptive
        boost ripples E with the data.
      - high
      - Plain weak-inversion PMOS pairs with about 0.14 uA of tail and no boost, driving 10 pF.
-     - settle row and loop1_pm, loop2_pm at every corner. @LOOPS@
+     - settle row and loop1_pm, loop2_pm at every corner. Sign-off run: loop1_pm 57.1 deg and loop2_pm 55.9 deg at ss_cold, their worst (met). Crossovers 13.6 and 9.9 kHz (postamp_loop, tt).
    * - 3
      - Holding OUT's average at REF turns 50 mV of REF error into 8.4% of a chip per pulse.
      - high
      - No loop holds OUT. REF is the threshold of a replica of the last stage, which has no
        diode, so OUT swings rail to rail and REF errors act only through its sub-nanosecond edges.
        The distortion is counted per pulse.
-     - pwd_200n at every corner. @PWD@
+     - pwd_200n at every corner. Sign-off run: 6.31% of a chip at ss_hot, 4.34% at tt (met).
    * - 4
      - With R_f of 250 kohm the dark TIA cannot rise 0.52 V for the 1.8 uA tail at the 2 uA
        row, and 32 chips a period are lost.
      - high
      - R_f is 200 kohm. The kit's pfet_01v8 threshold puts the TIA's rest level 0.96 V below
        VDD at tt (tia_op), so the dark TIA rises 0.32 V at 1.8 uA with room to spare.
-     - errors_2u at every corner. @ERRORS2U@
+     - errors_2u at every corner. Sign-off run: 0 chip errors at all five corners (met).
    * - 5
      - The TIA's margin measured only at rest hides 25 to 37 degrees with DC input, where the
        diode load cuts off.
      - medium
      - 25 fF of MIM across R_f. tia_pm_deg is the least margin at 0, 0.3 and 1.8 uA of DC input,
        from the TIA's two-port return ratio with the real difference amplifier as load.
-     - tia_pm at every corner. @TIAPM@
+     - tia_pm at every corner. Sign-off run: 46.2 deg at ff_cold, its worst (met, with little margin).
    * - 6
      - settle_us passed a loop pinned at a rail, whose control voltage never leaves its band.
      - medium
      - The measurement prints settle_us only if each control voltage stays 100 mV inside the
        rails and each sensed node's mean is within 20 mV of its set-point. The stability bench
        likewise prints no loop margin for a loop out of range.
-     - settle row; the planted fault with the loop OTA's inputs swapped. @FAULT@
+     - settle row; the planted fault with the loop OTA's inputs swapped. The fault makes the loop rest at a rail, and loop1_pm is then not printed, so the row fails.
    * - 7
      - An offset taken at the comparator input could not fail, even for a dead loop.
      - medium
      - offset_na refers the DC error of each sensed node and each gain chain's output to the
        input through its own 500 kHz transimpedance, and keeps the largest with its sign.
-     - offset row, 30 fixed-seed mismatch samples at tt. @OFFSET@
+     - offset row, 30 fixed-seed mismatch samples at tt. Sign-off run: -2.02 nA (met).
    * - 8
      - About 70 chain-length runs would take 212 CPU-minutes against 30 minutes on 8 cores.
      - medium
      - The offset, noise and stability benches start from an operating point. The planted fault
-       aims at the stability bench. One chain transient takes @CPU@ at tt.
-     - CI wall time, recorded in the README. @CIWALL@
+       aims at the stability bench. One chain transient takes 72 CPU-seconds at tt.
+     - CI wall time, recorded in the README. The sign-off run took 5 min 8 s on 8 cores.
    * - 9
      - F's resistor loaded a starved stage and made the duty follow the NB/PB mirror imbalance.
      - medium
@@ -85,7 +85,7 @@ Plan review
      - Coupling corner 4.9 kHz (diffamp_ac, tt) from a replica-biased active resistor. The
        coupling nodes settle to 10 mV in 61 us (diffamp_settle, tt). Loop 1's high-pass corner
        at sense1 is 6.6 kHz, so the two add to 11.5 kHz at tt.
-     - settle; errors_20n with injected noise; ber_model (the model is not built yet). @ERRORS20N@
+     - settle; errors_20n with injected noise; ber_model (the model is not built yet). Sign-off run: 0 chip errors at all five corners (met).
 
 Cases from the second reading
 -----------------------------
@@ -105,7 +105,7 @@ shortest run that shows it.
      - The BER budget leaves out the noise above 2 MHz that the comparator still sees.
      - Holds for the plan. The noise bench now also integrates to 100 MHz (in_noise_wide_na),
        and the model, which is not built yet, must take its sigma from that figure.
-     - noise bench, in_noise_wide_na. @WIDE@ The model stays on the pending list.
+     - noise bench, in_noise_wide_na. At tt it reads 0.950 nA against 0.932 nA in band (noise, tt). The model stays on the pending list.
    * - 2
      - The last gain stage cannot swing rail to rail, and no row covers REF or comparator
        mismatch.
@@ -123,4 +123,4 @@ shortest run that shows it.
      - At 2 uA the clipped lit TIA leaves almost no eye, and a clamp across R_f removes it.
      - The TIA rests 0.96 V below VDD at tt and 1.03 V at ss_cold (tia_op), more than the 0.7 V
        that the case asks for, because of the kit's PMOS threshold. No clamp is fitted.
-     - errors_2u at every corner. @ERRORS2U@
+     - errors_2u at every corner. Sign-off run: 0 chip errors at all five corners (met).

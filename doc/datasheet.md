@@ -28,7 +28,35 @@ The receiver turns the photocurrents of a two-grid SML detector into Manchester 
 
 The receiver's own figures are in the README. These are each block's figures at tt from its block bench (schematic, `signoff sim signoff/downlink.toml BENCH --corner tt`), with the block loaded as stated in the bench.
 
-@BLOCKS@
+| Block | Figure | Value at tt | Bench |
+|---|---|---|---|
+| sdl_bias | NB, PB (VDD - PB) | 0.60 V, 1.08 V | tia_op, diffamp_ac |
+| sdl_tia | supply current | 4.71 uA | tia_op |
+| | rest level below VDD | 0.96 V | tia_op |
+| | transimpedance (low frequency, 500 kHz) | 149.9 kohm, 149.6 kohm | tia_ac |
+| | bandwidth, 100 fF load | 12.6 MHz, no peaking | tia_ac |
+| | rise of OUT at 1.8 uA | 0.32 V | tia_op |
+| | own input noise, 1 kHz to 2 MHz (R_f alone) | 0.53 nA (0.44 nA) | tia_noise |
+| sdl_diffamp | supply current | 4.68 uA | diffamp_ac |
+| | differential gain, bandwidth | 6.91, 2.18 MHz | diffamp_ac |
+| | coupling corner | 4.86 kHz | diffamp_ac |
+| | CMRR, 100 kHz to 1 MHz | 42.9 dB or more | diffamp_ac |
+| | input noise at 500 kHz | 45 nV/rtHz | diffamp_noise |
+| | coupling nodes within 10 mV after power-up | 61 us | diffamp_settle |
+| | OUT at rest | 0.607 V | diffamp_ac |
+| sdl_postamp | supply current, dark | 6.66 uA | postamp_gain |
+| | gain from IN to gout2 (linear part), 500 kHz | 38.8 dB | postamp_gain |
+| | LS1 gain, bandwidth | 2.54, 1.77 MHz | postamp_gain |
+| | gain stages G1a to G2b, bandwidth | 5.5 to 8.9 MHz | postamp_gain |
+| | loop 1 crossover, phase margin | 13.6 kHz, 59.6 deg | postamp_loop |
+| | loop 2 crossover, phase margin | 9.9 kHz, 57.8 deg | postamp_loop |
+| | loop 1 high-pass corner at sense1 | 6.7 kHz | postamp_gain |
+| | settling from a discharged E, 10 and 110 mV square waves | 41 to 76 us | postamp_startup |
+| sdl_comparator | supply current (with sdl_bias and its 1 uA) | 3.45 uA | comparator_tran |
+| | hysteresis, centre against REF | 53.6 mV, -0.07 mV | comparator_tran |
+| | delay of a rail-to-rail input edge, rise and fall | 25 ns, 38 ns | comparator_tran |
+
+The gain stages of the postamp fall short of the 10 MHz that the receiver architecture asks of each, and LS1 sets much of the chain's bandwidth. The pulse-width row still holds with 6.3% of a chip at its worst corner.
 
 ## What changed from the 155.52 Mb/s receiver
 
