@@ -65,5 +65,5 @@ The architecture is the SML receiver of "Design of an integrated optical receive
 - Clock and data recovery (Section IV of that paper) is dropped. A continuous-time comparator with hysteresis replaces the clocked decision, and clock recovery will return later on the chip stream.
 - The TIA keeps its single stage with a diode-connected PMOS load, so its open-loop gain is a width ratio. A 25 fF capacitor across R_f keeps it stable when DC light cuts the load off.
 - The difference amplifier is AC coupled through 5 pF on each side, which Manchester coding allows. Its coupling nodes are held at an inverter threshold by replica-biased active resistors. The signal path is an NMOS pair with a tail and a PMOS mirror, and the tail current comes from a local beta multiplier so that the gain holds over corners. The specification asks for a push-pull inverter pair here, so this stays on the pending list.
-- The replica-bias loops move from MHz to about 10 kHz and sense the first gain stage's input, ahead of any limiting, so that their gain and their settling hold from 20 nA to 2 uA. The gain stages are NMOS inputs with PMOS current sources and NMOS diodes, because the kit's pfet_01v8 threshold (a Vsg of 0.93 V at 1 uA for W/L = 40, tt) leaves no room for a four-device starved inverter at 1.62 V.
+- The replica-bias loops move from MHz to about 10 kHz and sense the first gain stage's input, ahead of any limiting, so that their gain and their settling hold from 20 nA to 2 uA. The gain stages are NMOS inputs with PMOS current sources and NMOS diodes, because the kit's pfet_01v8 needs a Vsg near 0.96 V at these currents (the TIA's rest level below VDD, tia_op at tt), which leaves no room for a four-device starved inverter at 1.62 V.
 - The last gain stage has no diode, so OUT swings rail to rail and REF comes from a replica of it.
