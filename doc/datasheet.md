@@ -58,6 +58,10 @@ The receiver's own figures are in the README. These are each block's figures at 
 
 The gain stages of the postamp fall short of the 10 MHz that the receiver architecture asks of each, and LS1 sets much of the chain's bandwidth. The pulse-width row still holds with 6.3% of a chip at its worst corner.
 
+At 2 uA the difference amplifier clips, and loop 1 settles with ctl1 near 0.66 V, well inside its range (chips2u at tt, schematic).
+
+![Start-up of both loops and the received chips at 2 uA, tt](plots/chips2u_tt.png)
+
 ## What changed from the 155.52 Mb/s receiver
 
 The architecture is the SML receiver of "Design of an integrated optical receiver in a standard CMOS process" (Sections III-A to III-C), traded here for power. The rate falls by 155 and the supply current by about 400, so every stage moves from strong to weak inversion at a few microamperes, and the supply falls from 3.3 to 1.8 V.
