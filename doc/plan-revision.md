@@ -1,0 +1,54 @@
+# Revised plan: difference amplifier, gain stages and decision
+
+The first chain met every row but noise on the schematic, with three blocks that differ from the specification's topologies. This note is the changed part of the receiver plan. Everything not named here (bias mirror, TIA topology, loop structure, OTAs, loop filters, benches of the locked table) stays as built.
+
+## Front end noise
+
+The noise row read 1.123 nA rms at ff_hot. R_f of both TIAs gives 0.77 nA of it, the difference amplifier about 0.69 nA (pair 0.51, active resistors 0.34, bias inverters 0.32), the TIA sinks 0.47 nA and the TIA input devices 0.22 nA.
+
+- R_f rises from 200 to 270 kohm nominal (ZT about 200 kohm). Its own share falls by the square root of the ratio and every later source falls by the ratio, because each is divided by a larger transimpedance. The dark TIA at the 2 uA row then rises 1.8 uA x 270 kohm x 1.14 (ss_hot) = 0.55 V. It rests 0.96 V below VDD at tt and 1.03 V at ss_cold (tia_op on the first chain), so about 0.4 V stays across the input device.
+- The feedback capacitor is kept at or above 25 fF so that the TIA's phase margin stays at least 5 degrees above 45 at ff_cold with 0, 0.3 and 1.8 uA of DC input.
+- Expected noise at ff_hot with the new difference amplifier: R_f 0.66, TIA sinks 0.35, difference amplifier about 0.4, TIA input devices 0.17, total about 0.86 nA.
+
+## Difference amplifier
+
+- The coupling (5 pF of MIM on each side), the bias inverters with their active resistors, and the resistor replica stay.
+- The signal path becomes a pair of push-pull inverters (Section III-B of "Design of an integrated optical receiver in a standard CMOS process"). Each coupling node drives the gates of one NMOS and one PMOS whose drains form that side's output. The two inverters share one PMOS starving source and one NMOS starving sink, so their total current is fixed and the diffusion tail, which arrives as common mode, is rejected ahead of the gain wherever the starving devices stay saturated.
+- Each side's output is loaded by an NMOS diode that limits the gain (the paper's "loaded with NMOS transistors to decrease the gain") and carries the difference of the two starving currents. The two diodes are mirrored into OUT, one side directly and the other through a PMOS mirror, which is the single-ended conversion. OUT is held at its present level (an NMOS gate-source voltage, near 0.6 V at tt) by a poly resistor to a diode reference, as now, and the gain from the differential input to OUT is 6 to 8.
+- The bias inverters become scaled copies of one half of the pair, so that the coupling nodes sit at the pair's switching threshold.
+- Each input device pair carries about 0.8 uA. In weak inversion both devices give gm, so the pair's input noise is about 15 nV/rtHz a side and 21 nV/rtHz differential, against 45 nV/rtHz for the NMOS pair. The block stays within 6 uA at tt.
+- The bias inverter devices grow in area, since their flicker noise reaches the coupling nodes below the loop corner.
+
+## Gain stages of the postamp
+
+- Every gain stage (G1a, G1b, G1c, G2a and the last stage) becomes a current-starved push-pull inverter: a PMOS starving device gated by PB, a PMOS and an NMOS input device, an NMOS starving device gated by NB, and an NMOS diode from the output to VSS that limits the gain to about 2.5 to 3 (Section III-C of the same paper). An operating point at ss, 0 C and 1.62 V in the review of the first chain showed such a stage carrying 0.17 uA with both starving devices at 35 to 40 mV, and wider input devices keep the starving devices saturated.
+- Each replica (setp1, setp2, REF) is an exact copy of the stage that it sets, input tied to output.
+- The level shifts keep their structure (a multi-tanh doublet in loop 1, a degenerated PMOS pair in loop 2), but the common node of their load resistors is taken from a copy of the next inverter, so that the sensed nodes rest at the inverter threshold and track it over corners and supply.
+- The class-A stages, their low clamps and the clamp bias are removed, since a starved stage limits by itself.
+- The small-signal gain from IN to OUT stays at least 60 dB and each stage above 10 MHz in the dark, at about 0.3 uA a stage.
+
+## Decision
+
+- The postamp ends at its last limiting stage. OUT is that stage's output and REF the threshold of its replica. The rail-to-rail output stage and the two inverters ahead of OUT are removed, so the comparator alone turns the limited swing into CMOS levels.
+- OUT swings from near VSS to a diode voltage above REF (asymmetric, about +0.1 and -0.3 V about REF). The comparator keeps its PMOS input pair with cross-coupled NMOS loads. Its hysteresis is sized against the rms noise at its input from .noise, and its offset and hysteresis must stay inside OUT's levels under mismatch (out_levels).
+
+## Supply steps
+
+A step of some tens of millivolts on VDD within a microsecond must not cost chips. The paths and the changes:
+- E of each loop returns wholly to the rail that its control device refers to, so a step does not move the control device's gate-source voltage.
+- The gain stages and their replicas move together with VDD, and the level shifts' common nodes come from a copy of the next inverter (above), so a step does not open an offset between a sensed node and its set-point.
+- The TIA rest levels follow VDD on both sides, so a step reaches the difference amplifier as common mode, which its shared starving devices reject.
+
+## Rows of the project's own configuration
+
+| Row | Figure | Limit | Corners |
+|---|---|---|---|
+| glitches | pulses of CHIP shorter than half a chip in the scored window, 20 nA with the injected noise | 0 | all |
+| supply_step | chip errors at 20 nA with the injected noise and a 50 mV step of VDD with 1 us edges at 200 us, back at 300 us, toward the middle of the supply range | 0 | all |
+| startup | largest deviation of the self-biased nodes from their operating point after a 1 us and a 1 ms supply ramp | 10 mV | all |
+| settle_200n, settle_2u | time after which each control voltage repeats itself one PRBS7 period later within 5 mV, with the loop range checks of the settle row | 150 us | all |
+| out_levels | margin of OUT's high and low levels over the comparator's trip points (REF plus offset, plus or minus half the hysteresis), 20 nA steps about the mean, per mismatch sample | at least 0 mV | 30 samples at tt |
+
+## Run time
+
+A chain transient took 195 CPU-seconds at tt on this machine (chips200n, first chain), against the 3 CPU-minutes that the architecture allows. The removed output stage and clamps take out some fast nodes. The supply-step bench adds five chain transients, the start-up bench five runs whose slow ramp covers 1.2 ms in the dark, and out_levels 30 short transients.
