@@ -17,8 +17,9 @@ Dgrid_dark 0 pd_dark grid
 .ic v(tail)=0.5
 
 * SUPPLY AND BIAS
-* The bench current ramps with the supply that feeds it.
-Vdd vdd 0 PWL(0 0 10u {vdd})
+* The bench current ramps with the supply that feeds it. A deck sets vstep for a supply
+* step of 1 us edges at 200 us, back at 300 us.
+Vdd vdd 0 PWL(0 0 10u {vdd} 200u {vdd} 201u {vdd + vstep} 300u {vdd + vstep} 301u {vdd})
 Ibias vdd ibias PWL(0 0 10u 1u)
 Rbias vdd ibias 100meg
 Cbias vdd ibias 2p
@@ -26,6 +27,6 @@ Cbias vdd ibias 2p
 Xdut pd_lit pd_dark ibias chip vdd 0 sdl_receiver
 
 * CHIP LOAD
-Vload vload 0 PWL(0 0 10u {vdd})
+Vload vload 0 PWL(0 0 10u {vdd} 200u {vdd} 201u {vdd + vstep} 300u {vdd + vstep} 301u {vdd})
 Xload chip 0 0 vload vload chip_load sky130_fd_sc_hd__inv_1
 Cwire chip 0 10f

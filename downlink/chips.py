@@ -127,32 +127,72 @@ def score_chips(time, chip, vdd, chip_rate, start=SCORE_START, count=SCORED_CHIP
     return ChipResult(errors, pwd, delay)
 
 
-def settle_time(time, controls, sensed, vdd, start, stop, band=5e-3, margin=0.1, tolerance=20e-3):
-    """Last time any control voltage leaves a band around its mean over [start, stop].
-
-    Raises MeasurementError, so no figure is printed, when a control voltage comes
-    within `margin` of a rail or a sensed node's mean is off its set-point by more
-    than `tolerance` over that period."""
+def check_loops(time, controls, sensed, vdd, start, stop, margin=0.1, tolerance=20e-3):
+    """Raises MeasurementError when, over [start, stop], a control voltage comes within
+    `margin` of a rail or a sensed node's mean is off its set-point by more than `tolerance`.
+    Returns the mask of that period."""
     window = (time >= start) & (time <= stop)
     if np.count_nonzero(window) < 2:
         raise MeasurementError("too few samples in the scored period")
-    latest = 0.0
     for name, control in controls.items():
         low, high = control[window].min(), control[window].max()
         if low < margin or high > vdd - margin:
             raise MeasurementError(f"{name} spans {low:.3f} to {high:.3f} V, within {margin} V of a rail")
-        mean = control[window].mean()
-        outside = np.nonzero(np.abs(control - mean) > band)[0]
-        if outside.size:
-            latest = max(latest, time[min(outside[-1] + 1, time.size - 1)])
     for name, (node, setpoint) in sensed.items():
         error = np.mean(node[window] - setpoint[window])
         if abs(error) > tolerance:
             raise MeasurementError(f"{name} sits {error * 1e3:.1f} mV off its set-point")
+    return window
+
+
+def settle_time(time, controls, sensed, vdd, start, stop, band=5e-3):
+    """Last time any control voltage leaves a band around its mean over [start, stop].
+
+    Raises MeasurementError, so no figure is printed, when the loops fail check_loops."""
+    window = check_loops(time, controls, sensed, vdd, start, stop)
+    latest = 0.0
+    for control in controls.values():
+        mean = control[window].mean()
+        outside = np.nonzero(np.abs(control - mean) > band)[0]
+        if outside.size:
+            latest = max(latest, time[min(outside[-1] + 1, time.size - 1)])
     return latest
 
 
+def periodic_settle_time(time, controls, sensed, vdd, start, stop, period, band=5e-3):
+    """Last time any control voltage differs by more than `band` from its own value one
+    pattern period later, for a pattern without noise whose control ripple repeats.
+
+    Raises MeasurementError when the loops fail check_loops, or when a control still
+    differs at the last time that has a value one period later."""
+    check_loops(time, controls, sensed, vdd, start, stop)
+    later = time + period
+    usable = later <= time[-1]
+    if np.count_nonzero(usable) < 2:
+        raise MeasurementError(f"the run ends at {time[-1]:.4g} s, within one period of its start")
+    last_usable = time[usable][-1]
+    latest = 0.0
+    for name, control in controls.items():
+        difference = np.abs(np.interp(later[usable], time, control) - control[usable])
+        outside = np.nonzero(difference > band)[0]
+        if outside.size:
+            if outside[-1] == difference.size - 1:
+                raise MeasurementError(f"{name} still differs by {difference[-1] * 1e3:.1f} mV from "
+                                       f"one period later at {last_usable:.4g} s")
+            latest = max(latest, time[outside[-1] + 1])
+    return latest
+
+
+def glitches(time, chip, vdd, start, stop, chip_time):
+    """Pulses of CHIP wholly inside [start, stop] that are shorter than half a chip."""
+    rising, falling = crossings(time, chip, vdd / 2)
+    edges, levels = merge_edges(rising, falling)
+    short = [end - begin for begin, end, _ in pulses(edges, levels, start, stop) if end - begin < chip_time / 2]
+    return len(short)
+
+
 LOOP_COLUMNS = ["ctl1", "ctl2", "sense1", "sense2", "setp1", "setp2"]
+PATTERN_CHIPS = 254
 
 
 def main(argv=None):
@@ -162,6 +202,9 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, default=None, help="default: $SIGNOFF_VDD")
     parser.add_argument("--pwd", action="store_true", help="print pwd_pct")
     parser.add_argument("--settle", action="store_true", help="print settle_us")
+    parser.add_argument("--settle-period", action="store_true",
+                        help="print settle_period_us, settling against the control's own periodic ripple")
+    parser.add_argument("--glitches", action="store_true", help="print glitches")
     args = parser.parse_args(argv)
     vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
     chip_time = 1.0 / args.rate
@@ -177,22 +220,33 @@ def main(argv=None):
     print(f"latency_ns = {result.latency * 1e9:.1f}")
     if args.pwd:
         print(f"pwd_pct = {result.pwd * 100:.2f}")
+    if args.glitches:
+        count = glitches(wave["time"], wave["chip"], vdd, SCORE_START, stop, chip_time)
+        print(f"glitches = {count}")
 
+    if not (args.settle or args.settle_period):
+        return 0
+    try:
+        loops = read_columns(os.path.join(args.folder, "loops.dat"), ["time"] + LOOP_COLUMNS)
+    except WaveformError as error:
+        print(f"settle: {error}", file=sys.stderr)
+        return 1
+    controls = {"ctl1": loops["ctl1"], "ctl2": loops["ctl2"]}
+    sensed = {"sense1": (loops["sense1"], loops["setp1"]), "sense2": (loops["sense2"], loops["setp2"])}
+    figures = []
     if args.settle:
+        figures.append(("settle_us", lambda: settle_time(loops["time"], controls, sensed, vdd, SCORE_START, stop)))
+    if args.settle_period:
+        period = PATTERN_CHIPS * chip_time
+        figures.append(("settle_period_us", lambda: periodic_settle_time(
+            loops["time"], controls, sensed, vdd, SCORE_START, stop, period)))
+    for name, measure in figures:
         try:
-            loops = read_columns(os.path.join(args.folder, "loops.dat"), ["time"] + LOOP_COLUMNS)
-            settle = settle_time(
-                loops["time"],
-                {"ctl1": loops["ctl1"], "ctl2": loops["ctl2"]},
-                {"sense1": (loops["sense1"], loops["setp1"]), "sense2": (loops["sense2"], loops["setp2"])},
-                vdd, SCORE_START, stop)
-        except WaveformError as error:
-            print(f"settle: {error}", file=sys.stderr)
-            return 1
+            settle = measure()
         except MeasurementError as error:
-            print(f"settle_us not printed: {error}")
+            print(f"{name} not printed: {error}")
         else:
-            print(f"settle_us = {settle * 1e6:.1f}")
+            print(f"{name} = {settle * 1e6:.1f}")
     return 0
 
 

@@ -10,7 +10,7 @@ XM2 OUT OUT VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps
 XM3 OUT NB VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; four bias diodes wide, 4.7 uA at the raised drain
 
 * FEEDBACK
-XRF OUT IN VSS sky130_fd_pr__res_high_po w=0.35 l=199.7 ; 200 kohm nominal, sets gain and noise
-XCF OUT IN sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4 ; 25 fF, keeps the loop first-order once XM2 cuts off
+XRF OUT IN VSS sky130_fd_pr__res_high_po w=0.35 l=269.6 ; 270 kohm nominal, sets gain and noise
+XCF OUT IN sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 52 fF, keeps the loop first-order with margin once XM2 cuts off
 
 .ends sdl_tia

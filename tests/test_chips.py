@@ -121,3 +121,85 @@ def test_settle_refuses_a_sensed_node_off_its_setpoint(offset):
     time, controls, sensed = loop_waves(60e-6, 80e-6, offset=offset)
     with pytest.raises(chips.MeasurementError, match="set-point"):
         chips.settle_time(time, controls, sensed, VDD, 150e-6, 404e-6)
+
+
+def with_pulse(time, value, begin, width, level):
+    """CHIP with a pulse of `level` inserted over [begin, begin + width]."""
+    edge = 1e-9
+    keep = (time < begin - edge) | (time > begin + width + edge)
+    inserted_time = [begin - edge, begin, begin + width, begin + width + edge]
+    before = np.interp(begin - edge, time, value)
+    after = np.interp(begin + width + edge, time, value)
+    inserted_value = [before, VDD * level, VDD * level, after]
+    merged_time = np.concatenate([time[keep], inserted_time])
+    merged_value = np.concatenate([value[keep], inserted_value])
+    order = np.argsort(merged_time, kind="stable")
+    return merged_time[order], merged_value[order]
+
+
+def count_glitches(time, value):
+    return chips.glitches(time, value, VDD, 150e-6, 404e-6, CHIP)
+
+
+def test_clean_stream_has_no_glitches():
+    assert count_glitches(*received()) == 0
+
+
+def test_inserted_short_pulses_are_counted_one_by_one():
+    time, value = received()
+    sent = chip_stream(405)
+    # a low glitch in the middle of a lit two-chip run, and a high one in a dark run
+    lit = next(n for n in range(200, 300) if sent[n] == 1 and sent[n + 1] == 1)
+    dark = next(n for n in range(300, 400) if sent[n] == 0 and sent[n + 1] == 0)
+    one = with_pulse(time, value, (lit + 1.3) * CHIP - 0.1 * CHIP, 0.2 * CHIP, 0)
+    assert count_glitches(*one) == 1
+    two = with_pulse(*one, (dark + 1.3) * CHIP - 0.1 * CHIP, 0.2 * CHIP, 1)
+    assert count_glitches(*two) == 2
+
+
+@pytest.mark.parametrize("width,count", [(0.45, 1), (0.55, 0)])
+def test_glitch_is_a_pulse_shorter_than_half_a_chip(width, count):
+    time = np.array([0.0, 200e-6, 200.001e-6, 200e-6 + width * CHIP, 200.001e-6 + width * CHIP, 405e-6])
+    value = np.array([0.0, 0.0, VDD, VDD, 0.0, 0.0])
+    assert count_glitches(time, value) == count
+
+
+def test_glitch_outside_the_scored_window_is_not_counted():
+    time = np.array([0.0, 100e-6, 100.001e-6, 100.1e-6, 100.101e-6, 405e-6])
+    value = np.array([0.0, 0.0, VDD, VDD, 0.0, 0.0])
+    assert count_glitches(time, value) == 0
+
+
+def periodic_waves(settle1, settle2, ripple=7e-3, period=254e-6, stop=405e-6):
+    """Controls that decay to a periodic ripple of `ripple` amplitude, with time constant settle / 5."""
+    time = np.linspace(0, stop, 81001)
+    controls = {}
+    for name, settle in zip(("ctl1", "ctl2"), (settle1, settle2)):
+        steady = 0.9 + ripple * np.sin(2 * np.pi * time / period * 7)
+        controls[name] = steady + 0.5 * np.exp(-time / (settle / 5))
+    setpoint = np.full_like(time, 0.6)
+    sensed = {f"sense{n}": (setpoint, setpoint) for n in (1, 2)}
+    return time, controls, sensed
+
+
+@pytest.mark.parametrize("first,second", [(50e-6, 100e-6), (100e-6, 50e-6)])
+def test_periodic_settle_ignores_the_steady_ripple_and_takes_the_slower_loop(first, second):
+    time, controls, sensed = periodic_waves(first, second)
+    assert chips.settle_time(time, controls, sensed, VDD, 150e-6, 404e-6) > 350e-6
+    settle = chips.periodic_settle_time(time, controls, sensed, VDD, 150e-6, 404e-6, 254e-6)
+    # 0.5 V decays to 5 mV after ln(100) time constants, 0.92 of `settle`
+    assert settle == pytest.approx(0.921 * max(first, second), rel=0.02)
+
+
+def test_periodic_settle_refuses_a_control_still_moving_at_the_end():
+    time, controls, sensed = periodic_waves(60e-6, 60e-6)
+    controls["ctl2"] = controls["ctl2"] + 0.2 * time / time[-1]
+    with pytest.raises(chips.MeasurementError, match="still differs"):
+        chips.periodic_settle_time(time, controls, sensed, VDD, 150e-6, 404e-6, 254e-6)
+
+
+def test_periodic_settle_keeps_the_loop_range_checks():
+    time, controls, sensed = periodic_waves(60e-6, 60e-6)
+    sensed["sense1"] = (sensed["sense1"][0] + 0.03, sensed["sense1"][1])
+    with pytest.raises(chips.MeasurementError, match="set-point"):
+        chips.periodic_settle_time(time, controls, sensed, VDD, 150e-6, 404e-6, 254e-6)
