@@ -1,0 +1,59 @@
+startup: self-biased cells after a fast and a slow supply ramp, in the dark
+.option num_threads=1 method=gear reltol=1e-4
+.param ramp=1u
+.include $ROOT/ip/sdl_receiver.spice
+
+* SUPPLY AND BIAS
+* The operating point takes the DC values, each transient the ramp from zero.
+Vdd vdd 0 dc {vdd} PWL(0 0 {ramp} {vdd})
+Ibias vdd ibias dc 1u PWL(0 0 {ramp} 1u)
+Rbias vdd ibias 100meg
+Cbias vdd ibias 2p
+
+* DETECTOR
+Cgrid_lit pd_lit 0 149f
+Cgrid_dark pd_dark 0 149f
+
+Xdut pd_lit pd_dark ibias chip vdd 0 sdl_receiver
+Xload chip 0 0 vdd vdd chip_load sky130_fd_sc_hd__inv_1
+Cwire chip 0 10f
+
+.control
+* SELF-BIASED NODES
+set nodes = ( xdut.xdiff.tail_gate xdut.xdiff.threshold xdut.xdiff.couple_p xdut.xdiff.couple_n xdut.xpost.setp1 xdut.xpost.setp2 xdut.ref )
+save v(xdut.xdiff.tail_gate) v(xdut.xdiff.threshold) v(xdut.xdiff.couple_p) v(xdut.xdiff.couple_n) v(xdut.xpost.setp1) v(xdut.xpost.setp2) v(xdut.ref)
+
+op
+set reference = $curplot
+
+* FAST RAMP
+* Each ramp is followed by 250 us, past the settle row's 150 us.
+tran 50n 251u
+let worst = 0
+foreach node $nodes
+  let error = abs(v($node)[length(v($node)) - 1] - {$reference}.v($node))
+  if error gt worst
+    let worst = error
+  end
+end
+let fast_mv = worst * 1e3
+set fast_mv = "$&fast_mv"
+echo "startup_fast_mv = $fast_mv"
+
+* SLOW RAMP
+alterparam ramp = 1m
+reset
+tran 50n 1250u
+let worst = 0
+foreach node $nodes
+  let error = abs(v($node)[length(v($node)) - 1] - {$reference}.v($node))
+  if error gt worst
+    let worst = error
+  end
+end
+let slow_mv = worst * 1e3
+echo "startup_slow_mv = $&slow_mv"
+let startup_error_mv = max(slow_mv, $fast_mv)
+echo "startup_error_mv = $&startup_error_mv"
+.endc
+.end

@@ -7,7 +7,7 @@ The first chain met every row but noise on the schematic, with three blocks that
 The noise row read 1.123 nA rms at ff_hot. R_f of both TIAs gives 0.77 nA of it, the difference amplifier about 0.69 nA (pair 0.51, active resistors 0.34, bias inverters 0.32), the TIA sinks 0.47 nA and the TIA input devices 0.22 nA.
 
 - R_f rises from 200 to 270 kohm nominal (ZT about 200 kohm). Its own share falls by the square root of the ratio and every later source falls by the ratio, because each is divided by a larger transimpedance. The dark TIA at the 2 uA row then rises 1.8 uA x 270 kohm x 1.14 (ss_hot) = 0.55 V. It rests 0.96 V below VDD at tt and 1.03 V at ss_cold (tia_op on the first chain), so about 0.4 V stays across the input device.
-- The feedback capacitor is kept at or above 25 fF so that the TIA's phase margin stays at least 5 degrees above 45 at ff_cold with 0, 0.3 and 1.8 uA of DC input.
+- The feedback capacitor rises from 25 to 52 fF so that the TIA's phase margin stays well above 45 degrees at ff_cold with 0, 0.3 and 1.8 uA of DC input, also with the larger input capacitance of the push-pull pair on the TIA output (review fault 3 below).
 - Expected noise at ff_hot with the new difference amplifier: R_f 0.66, TIA sinks 0.35, difference amplifier about 0.4, TIA input devices 0.17, total about 0.86 nA.
 
 ## Difference amplifier
@@ -51,4 +51,17 @@ A step of some tens of millivolts on VDD within a microsecond must not cost chip
 
 ## Run time
 
-A chain transient took 195 CPU-seconds at tt on this machine (chips200n, first chain), against the 3 CPU-minutes that the architecture allows. The removed output stage and clamps take out some fast nodes. The supply-step bench adds five chain transients, the start-up bench five runs whose slow ramp covers 1.2 ms in the dark, and out_levels 30 short transients.
+A chain transient took 195 CPU-seconds at tt on this machine (chips200n, first chain), 8% over the 3 CPU-minutes that the architecture allows each. The removed output stage and clamps take out some fast nodes, and the transient's largest step is the other lever. The supply-step bench adds five chain transients. The start-up bench runs the receiver in the dark, where little switches: both of its ramps took 55 CPU-seconds together at tt. out_levels adds 30 short transients.
+
+## Review of this plan
+
+One reviewer who had no part in the plan worked cases through it with the kit's models (plain decks, schematic). Its four faults and what we changed:
+
+| # | Severity | Failing case | Change |
+|---|---|---|---|
+| R1 | high | A current-starved push-pull stage whose starving devices are saturated has no low-frequency gain, since both branch currents are fixed and the diode carries their difference. One stage into an identical one gave -9.0 dB at tt and -11.1 dB at ff_hot (inputs 8/0.5 and 4/0.5 um), and only the sizes whose starving devices fall into triode at ss_cold gave gain there (+5.9 dB). Decoupling the starving nodes would need about 20 pF a stage. | Up to three recorded attempts at a starved stage with gain at every corner. If none serves, the class-A stages stay and the item stands open as gain_inverters. The end of the postamp, the supply step and the settling changes go ahead either way. |
+| R2 | high | The lit signal is one-sided, so half of it is common mode too. At ss_cold on the 2 uA row a lit chip after a two-chip run puts +0.32 V of common mode with 0.24 V differential on the pair, the shared PMOS source falls to 10 mV and both diodes cut off (200/0.5 and 80/0.5 um inputs). About 0.27 V is left for both starving devices there. | The pair must pass plus and minus 0.32 V of common mode with 0.24 V differential at ss_cold, for example with the gates of each inverter coupled and biased apart, which frees the stack from the sum of both gate-source voltages. errors_2u at ss_cold decides. If no push-pull pair holds after three recorded attempts, the NMOS pair stays and the item stands open as diffamp_push_pull. |
+| R3 | medium | With 270 kohm and 25 fF the TIA margin is 46.5 degrees at ff_cold, and 0.3 pF more on each TIA output, about what the new pair adds through 5 pF, takes it to 42.5 degrees. | 52 fF across R_f, 61.3 degrees at ff_cold with the present load (stability, schematic). |
+| R4 | low | 195 CPU-seconds a chain transient is already over the 3 CPU-minute cap, and a 1.2 ms start-up run of the whole chain at the same rate would take about 580 CPU-seconds. | The start-up run is in the dark and costs 55 CPU-seconds for both ramps. The chain transients are timed again once the blocks land. |
+
+The reviewer also found these holding: the dark TIA stays linear at 1.8 uA with 270 kohm at ss_hot (0.45 V left across the input device), the push-pull pair keeps the sign at every common mode at ff_hot, and the present beta multiplier reaches the same point with 1 us and 1 ms ramps at tt, ss_cold, ff_cold and ff_hot.
