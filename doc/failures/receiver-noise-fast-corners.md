@@ -16,10 +16,13 @@
 
 The budget of the receiver architecture gave 0.27 nA to the difference amplifier and 0.15 nA to both TIAs' transistors. The pair runs at 2.9 uA of tail (45 nV/rtHz, diffamp_noise at tt), and each TIA sink mirrors NB at the bias diode's density, so its gm/Id is fixed near 20/V (see the TIA device noise note).
 
-**Fix.** Not yet. The chain draws 25.7 uA at tt against 40 uA, so current is available. The candidates are a larger tail in the difference amplifier, which also moves to the specification's push-pull inverter pair, and a degenerated TIA sink with its own filtered reference. Each halves its own share, which brings the row to about 1.0 nA at ff_hot by the table above, so both are needed.
+**Fix.** R_f went from 200 to 270 kohm. Its own share falls by the square root of the ratio, and every source behind it falls by the ratio, because each is divided by a transimpedance that is 35% larger. The TIA still has room for the dark grid's 1.8 uA at the 2 uA row (0.51 V of rise at ss_hot against 0.89 V of headroom, tia_op), and errors_2u holds at ss_hot (chips2u). The feedback capacitor went from 25 to 52 fF to keep the TIA's phase margin (see the design review).
+
+We first looked at a larger tail in the difference amplifier and a degenerated TIA sink with its own filtered reference. By the table above each halves its own share, which would have brought the row to about 1.0 nA at ff_hot, so both would have been needed. Raising R_f alone does more.
 
 ## Attempts
 
 | Attempt | Change | noise at ff_hot |
 |---|---|---|
 | First cut | | 1.123 nA (sign-off run, schematic) |
+| 2 | R_f 270 kohm, 52 fF across it, first difference amplifier | 0.858 nA (noise at ff_hot, schematic); 0.719 nA at tt |
