@@ -2,30 +2,48 @@
 
 .subckt sdl_comparator INP INN OUT NB PB VDD VSS
 
+* TAIL
+* Eight equal units, so that the hysteresis unit below sets the trip points by its ratio alone.
+* W = 2 um carries about 0.2 uA at PB, not the 0.125 uA of its W/L, because of narrow-width effects.
+XMT1 tail PB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT2 tail PB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT3 tail PB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT4 tail PB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT5 tail PB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT6 tail PB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT7 tail PB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT8 tail PB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * INPUT PAIR
-XMT tail PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 1 uA tail from PB
-XM1 left INP tail VDD sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; wide and short, so its low Vsg leaves the tail room with REF near an NMOS threshold at 1.62 V
-XM2 right INN tail VDD sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; matched to XM1
+* The pair sits in its own well tied to tail. Without the body effect its gate-source voltage is
+* about 0.15 V lower, which keeps the tail saturated with REF up to 0.5 V at ss, 0 C, 1.62 V.
+XM1 left INP tail tail sky130_fd_pr__pfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM2 first INN tail tail sky130_fd_pr__pfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* HYSTERESIS LOADS
-XM3 left left VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; diode load
-XM4 right right VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; diode load
-XM5 right left VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; 1.5 times the diode, about 30 mV of hysteresis
-XM6 left right VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; matched to XM5
+* MIRROR LOAD
+XM3 left left VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM4 first left VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* SINGLE-ENDED CONVERSION
-XM7 mirror left VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; copies the left branch
-XM9 mirror mirror VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; PMOS mirror input
-XM10 decide mirror VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matched to XM9
-XM8 decide right VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; copies the right branch
+* HYSTERESIS
+* One tail unit is steered to the side that holds the present decision, so the pair trips at
+* a current ratio of 9 to 7. With the pair in weak inversion that is about 30 mV of hysteresis.
+XMH hyst PB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSL left decide hyst VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSR first OUT hyst VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* SECOND STAGE
+XMP decide PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 1 uA pull-up
+XMN decide first VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; short for a low trip point and a light load on first
 
 * OUTPUT INVERTER
-XM11 OUT decide VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives a kit inverter and 10 fF
-XM12 OUT decide VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; sized with XM11 for equal edges
+XM11 OUT decide VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM12 OUT decide VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * WIRE LOADS
+Ctail tail VSS 5f
 Cleft left VSS 2f
-Cright right VSS 2f
+Cfirst first VSS 2f
+Chyst hyst VSS 1f
 Cdecide decide VSS 3f
 
 .ends sdl_comparator

@@ -52,9 +52,11 @@ The receiver's own figures are in the README. These are each block's figures at 
 | | loop 2 crossover, phase margin | 9.9 kHz, 57.8 deg | postamp_loop |
 | | loop 1 high-pass corner at sense1 | 6.7 kHz | postamp_gain |
 | | settling from a discharged E, 10 and 110 mV square waves | 41 to 76 us | postamp_startup |
-| sdl_comparator | supply current (with sdl_bias and its 1 uA) | 3.45 uA | comparator_tran |
-| | hysteresis, centre against REF | 53.6 mV, -0.07 mV | comparator_tran |
-| | delay of a rail-to-rail input edge, rise and fall | 25 ns, 38 ns | comparator_tran |
+| sdl_comparator | supply current, CHIP high (without sdl_bias) | 2.59 uA | comparator_tran |
+| | hysteresis, centre against REF | 29.9 mV, -0.14 mV | comparator_tran |
+| | centre against REF, 30 mismatch samples | 3.31 mV sigma | comparator_tran |
+| | delay from 0.05 V to REF + 50 mV, 30 ns edges, rise and fall | 23.8 ns, 25.1 ns | comparator_tran |
+| | input-referred noise at the trip point | 0.24 mV rms | comparator_noise |
 
 The gain stages of the postamp fall short of the 10 MHz that the receiver architecture asks of each, and LS1 sets much of the chain's bandwidth. The pulse-width row still holds with 6.3% of a chip at its worst corner.
 
