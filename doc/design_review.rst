@@ -124,3 +124,104 @@ shortest run that shows it.
      - The TIA rests 0.96 V below VDD at tt and 1.03 V at ss_cold (tia_op), more than the 0.7 V
        that the case asks for, because of the kit's PMOS threshold. No clamp is fitted.
      - errors_2u at every corner. Sign-off run: 0 chip errors at all five corners (met).
+
+Review of the first chain
+-------------------------
+
+The first whole chain was read as netlists and waveforms and reported seven faults. Each is
+listed with the fix as built and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by, present result
+   * - 11
+     - Two minimum inverters inside the postamp drove OUT rail to rail, so the decision was an
+       inverter threshold with neither hysteresis nor a replica, and CHIP could chatter unseen.
+     - high
+     - @@11
+     - @@11r
+   * - 12
+     - The gain stages were class-A NMOS stages with PMOS sources, not the specification's
+       current-starved push-pull inverters.
+     - high
+     - @@12
+     - @@12r
+   * - 13
+     - The difference amplifier was an NMOS pair with a tail, not the push-pull inverter pair,
+       and the noise row failed at 1.123 nA at ff_hot.
+     - high
+     - @@13
+     - @@13r
+   * - 14
+     - A supply step of some tens of millivolts within a microsecond cost chips for tens of
+       microseconds.
+     - medium
+     - @@14
+     - @@14r
+   * - 15
+     - settle_us read 389 us at 200 nA and 2 uA at tt, because ctl1 follows the pattern's mean
+       by about 7 mV against a fixed 5 mV band.
+     - medium
+     - @@15
+     - @@15r
+   * - 16
+     - Start-up of the self-biased cells was shown only with the chip benches' 10 us ramp.
+     - medium
+     - A start-up bench (startup) powers the receiver in the dark with a 1 us and a 1 ms ramp
+       and compares the self-biased nodes with the operating point.
+     - @@16r
+   * - 17
+     - The TIA margin was 46.2 degrees at ff_cold, close to its limit before any wiring.
+     - low
+     - 52 fF across R_f instead of 25 fF.
+     - @@17r
+
+Review of the revised plan
+--------------------------
+
+The changed part of the plan (doc/plan-revision.md) was given, with the specification, to one
+reviewer who had no part in it. It worked cases through the plan with the kit's models and
+reported four faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by, present result
+   * - R1
+     - A current-starved push-pull stage whose starving devices are saturated has no
+       low-frequency gain: one stage into a copy of itself gave -9.0 dB at tt and -11.1 dB at
+       ff_hot (inputs 8/0.5 and 4/0.5 um).
+     - high
+     - @@R1
+     - @@R1r
+   * - R2
+     - At ss_cold on the 2 uA row a lit chip after a two-chip run puts +0.32 V of common mode
+       with 0.24 V differential on the pair. The shared PMOS source falls to 10 mV and the chip
+       is lost.
+     - high
+     - @@R2
+     - @@R2r
+   * - R3
+     - With R_f of 270 kohm and 25 fF the TIA margin is 46.5 degrees at ff_cold, and the new
+       pair's input capacitance takes it to 42.5 degrees.
+     - medium
+     - 52 fF across R_f.
+     - @@R3r
+   * - R4
+     - A chain transient took 195 CPU-seconds, over the 3 CPU-minute cap, and a 1.2 ms start-up
+       run of the chain would take about 580.
+     - low
+     - The start-up bench runs the receiver in the dark, 55 CPU-seconds for both ramps at tt.
+       @@R4
+     - @@R4r
