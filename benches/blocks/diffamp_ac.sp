@@ -23,10 +23,13 @@ Cload out 0 50f ; 30 fF of wire and the postamp gate
 op
 let supply_ua = i(Vsupply)*1e6
 let out_dc_v = v(out)
-let couple_v = v(xdut.couple_p)
-let tail_v = v(xdut.tail)
+let pmos_gate_v = v(xdut.pmos_gate_p)
+let nmos_gate_v = v(xdut.nmos_gate_p)
+let source_top_v = v(xdut.source_top)
+let source_bottom_v = v(xdut.source_bottom)
+let side_v = v(xdut.side_p)
 let mirror_v = v(xdut.mirror)
-print supply_ua out_dc_v couple_v tail_v mirror_v
+print supply_ua out_dc_v pmos_gate_v nmos_gate_v source_top_v source_bottom_v side_v mirror_v
 
 * DIFFERENTIAL
 ac dec 40 100 100meg

@@ -30,66 +30,87 @@ alter @Vramp[pwl] = [ 0 1 1 1 ]
 op
 alter @Vramp[pwl] = [ 0 0 10u 1 ]
 let op_out = v(out)
-let op_tail_gate = v(xdut.tail_gate)
-let op_beta_drain = v(xdut.beta_drain)
-let op_couple_p = v(xdut.couple_p)
-let op_couple_n = v(xdut.couple_n)
-let op_resistor_gate = v(xdut.resistor_gate)
+let op_sink = v(xdut.sink_gate)
+let op_source = v(xdut.source_gate)
+let op_pmos_gate_p = v(xdut.pmos_gate_p)
+let op_pmos_gate_n = v(xdut.pmos_gate_n)
+let op_nmos_gate_p = v(xdut.nmos_gate_p)
+let op_nmos_gate_n = v(xdut.nmos_gate_n)
+let op_pmos_resistor = v(xdut.pmos_resistor_gate)
+let op_nmos_resistor = v(xdut.nmos_resistor_gate)
+let op_limit = v(xdut.limit_gate)
 setplot const
 let op_out = op1.op_out
-let op_tail_gate = op1.op_tail_gate
-let op_beta_drain = op1.op_beta_drain
-let op_couple_p = op1.op_couple_p
-let op_couple_n = op1.op_couple_n
-let op_resistor_gate = op1.op_resistor_gate
+let op_sink = op1.op_sink
+let op_source = op1.op_source
+let op_pmos_gate_p = op1.op_pmos_gate_p
+let op_pmos_gate_n = op1.op_pmos_gate_n
+let op_nmos_gate_p = op1.op_nmos_gate_p
+let op_nmos_gate_n = op1.op_nmos_gate_n
+let op_pmos_resistor = op1.op_pmos_resistor
+let op_nmos_resistor = op1.op_nmos_resistor
+let op_limit = op1.op_limit
 
 * POWER-UP WITH A 10 US RAMP
-save v(out) i(Vsupply) v(xdut.couple_p) v(xdut.couple_n)
+save v(out) i(Vsupply) v(xdut.pmos_gate_p) v(xdut.pmos_gate_n) v(xdut.nmos_gate_p) v(xdut.nmos_gate_n)
 tran 50n 400u 0 200n uic
 
-* FINAL LEVELS
-meas tran couple_p_v avg v(xdut.couple_p) from=350u to=400u
-meas tran couple_n_v avg v(xdut.couple_n) from=350u to=400u
+meas tran pmos_gate_p_v avg v(xdut.pmos_gate_p) from=350u to=400u
+meas tran pmos_gate_n_v avg v(xdut.pmos_gate_n) from=350u to=400u
+meas tran nmos_gate_p_v avg v(xdut.nmos_gate_p) from=350u to=400u
+meas tran nmos_gate_n_v avg v(xdut.nmos_gate_n) from=350u to=400u
 meas tran out_dc_v avg v(out) from=350u to=400u
 meas tran supply_current avg i(Vsupply) from=350u to=400u
 let supply_ua = supply_current*1e6
 print supply_ua
 
 * LAST EXIT FROM THE 10 MV BAND
-let error_p = abs(v(xdut.couple_p)-couple_p_v)
-let error_n = abs(v(xdut.couple_n)-couple_n_v)
-meas tran settle_p when error_p=0.01 cross=last
-meas tran settle_n when error_n=0.01 cross=last
-let settle_p_us = settle_p*1e6
-let settle_n_us = settle_n*1e6
+* Each side's figure is the later of its two gate nodes.
+let error_pp = abs(v(xdut.pmos_gate_p)-pmos_gate_p_v)
+let error_np = abs(v(xdut.nmos_gate_p)-nmos_gate_p_v)
+let error_pn = abs(v(xdut.pmos_gate_n)-pmos_gate_n_v)
+let error_nn = abs(v(xdut.nmos_gate_n)-nmos_gate_n_v)
+meas tran settle_pp when error_pp=0.01 cross=last
+meas tran settle_np when error_np=0.01 cross=last
+meas tran settle_pn when error_pn=0.01 cross=last
+meas tran settle_nn when error_nn=0.01 cross=last
+let settle_p_us = max(settle_pp, settle_np)*1e6
+let settle_n_us = max(settle_pn, settle_nn)*1e6
 print settle_p_us settle_n_us
-meas tran couple_p_100u find v(xdut.couple_p) at=100u
 
 * START-UP WITH 1 US AND 1 MS RAMPS
 * Every self-biased node must come back to its operating point within 10 mV, 300 us after
 * the ramp ends.
-save v(out) v(xdut.tail_gate) v(xdut.beta_drain) v(xdut.couple_p) v(xdut.couple_n) v(xdut.resistor_gate)
+save v(out) v(xdut.sink_gate) v(xdut.source_gate) v(xdut.pmos_gate_p) v(xdut.pmos_gate_n) v(xdut.nmos_gate_p) v(xdut.nmos_gate_n) v(xdut.pmos_resistor_gate) v(xdut.nmos_resistor_gate) v(xdut.limit_gate)
 alter @Vramp[pwl] = [ 0 0 1u 1 ]
 tran 5n 301u 0 50n uic
 let startup_1us_mv = 0
 let last = length(time) - 1
 let startup_1us_mv = max(startup_1us_mv, 1e3*abs(v(out)[last] - const.op_out))
-let startup_1us_mv = max(startup_1us_mv, 1e3*abs(v(xdut.tail_gate)[last] - const.op_tail_gate))
-let startup_1us_mv = max(startup_1us_mv, 1e3*abs(v(xdut.beta_drain)[last] - const.op_beta_drain))
-let startup_1us_mv = max(startup_1us_mv, 1e3*abs(v(xdut.couple_p)[last] - const.op_couple_p))
-let startup_1us_mv = max(startup_1us_mv, 1e3*abs(v(xdut.couple_n)[last] - const.op_couple_n))
-let startup_1us_mv = max(startup_1us_mv, 1e3*abs(v(xdut.resistor_gate)[last] - const.op_resistor_gate))
+let startup_1us_mv = max(startup_1us_mv, 1e3*abs(v(xdut.sink_gate)[last] - const.op_sink))
+let startup_1us_mv = max(startup_1us_mv, 1e3*abs(v(xdut.source_gate)[last] - const.op_source))
+let startup_1us_mv = max(startup_1us_mv, 1e3*abs(v(xdut.pmos_gate_p)[last] - const.op_pmos_gate_p))
+let startup_1us_mv = max(startup_1us_mv, 1e3*abs(v(xdut.pmos_gate_n)[last] - const.op_pmos_gate_n))
+let startup_1us_mv = max(startup_1us_mv, 1e3*abs(v(xdut.nmos_gate_p)[last] - const.op_nmos_gate_p))
+let startup_1us_mv = max(startup_1us_mv, 1e3*abs(v(xdut.nmos_gate_n)[last] - const.op_nmos_gate_n))
+let startup_1us_mv = max(startup_1us_mv, 1e3*abs(v(xdut.pmos_resistor_gate)[last] - const.op_pmos_resistor))
+let startup_1us_mv = max(startup_1us_mv, 1e3*abs(v(xdut.nmos_resistor_gate)[last] - const.op_nmos_resistor))
+let startup_1us_mv = max(startup_1us_mv, 1e3*abs(v(xdut.limit_gate)[last] - const.op_limit))
 
 alter @Vramp[pwl] = [ 0 0 1m 1 ]
 tran 50n 1.3m 0 50n uic
 let startup_1ms_mv = 0
 let last = length(time) - 1
 let startup_1ms_mv = max(startup_1ms_mv, 1e3*abs(v(out)[last] - const.op_out))
-let startup_1ms_mv = max(startup_1ms_mv, 1e3*abs(v(xdut.tail_gate)[last] - const.op_tail_gate))
-let startup_1ms_mv = max(startup_1ms_mv, 1e3*abs(v(xdut.beta_drain)[last] - const.op_beta_drain))
-let startup_1ms_mv = max(startup_1ms_mv, 1e3*abs(v(xdut.couple_p)[last] - const.op_couple_p))
-let startup_1ms_mv = max(startup_1ms_mv, 1e3*abs(v(xdut.couple_n)[last] - const.op_couple_n))
-let startup_1ms_mv = max(startup_1ms_mv, 1e3*abs(v(xdut.resistor_gate)[last] - const.op_resistor_gate))
+let startup_1ms_mv = max(startup_1ms_mv, 1e3*abs(v(xdut.sink_gate)[last] - const.op_sink))
+let startup_1ms_mv = max(startup_1ms_mv, 1e3*abs(v(xdut.source_gate)[last] - const.op_source))
+let startup_1ms_mv = max(startup_1ms_mv, 1e3*abs(v(xdut.pmos_gate_p)[last] - const.op_pmos_gate_p))
+let startup_1ms_mv = max(startup_1ms_mv, 1e3*abs(v(xdut.pmos_gate_n)[last] - const.op_pmos_gate_n))
+let startup_1ms_mv = max(startup_1ms_mv, 1e3*abs(v(xdut.nmos_gate_p)[last] - const.op_nmos_gate_p))
+let startup_1ms_mv = max(startup_1ms_mv, 1e3*abs(v(xdut.nmos_gate_n)[last] - const.op_nmos_gate_n))
+let startup_1ms_mv = max(startup_1ms_mv, 1e3*abs(v(xdut.pmos_resistor_gate)[last] - const.op_pmos_resistor))
+let startup_1ms_mv = max(startup_1ms_mv, 1e3*abs(v(xdut.nmos_resistor_gate)[last] - const.op_nmos_resistor))
+let startup_1ms_mv = max(startup_1ms_mv, 1e3*abs(v(xdut.limit_gate)[last] - const.op_limit))
 let startup_1us_mv = tran2.startup_1us_mv
 print startup_1us_mv startup_1ms_mv
 
