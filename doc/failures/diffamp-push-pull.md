@@ -65,8 +65,10 @@ The chain with this block, all schematic:
 |---|---|---|---|
 | chips2u | ss_cold | 0 | settle_period_us 128.3 |
 | chips2u | ss_hot | 0 | settle_period_us 126.5 |
-| chips2u | ff_hot | 0 | settle_period_us not printed |
+| chips2u | ff_hot | 0 | settle_period_us not printed (ctl1 moves 5.3 mV in one period) |
 | chips2u | tt | 0 | settle_period_us 73.5 |
 | chips200n | tt | 0 | pwd_pct 7.29, settle_period_us 107.8 |
 | chips20n | tt | 0 | glitches 0, settle_us 101.7 |
 | chips20n | ss_cold | 0 | glitches 0, settle_us 128.3 |
+
+At ff_hot on the 2 uA row, loop 1's control still moves 5.3 mV between 151 us and one pattern later, so the periodic settling figure of chips2u is not printed there (band 5 mV). The NMOS pair gave 21.3 mV in the same deck at ff_hot (schematic), so this is the postamp loop's slow drift and not the new bias.
