@@ -17,11 +17,6 @@ Xpost in out ref nb pb vddpost 0 sdl_postamp
 Cout out 0 15f
 Cref ref 0 15f
 
-* THRESHOLD TRIM
-* The output stage rests with swing near ground on purpose. A small DC current into gout2,
-* found by the sweep below, brings swing to mid-supply so that its gain can be measured.
-Itrim 0 xpost.gout2 dc 0
-
 .control
 set num_threads=1
 op
@@ -31,6 +26,8 @@ let ctl2_op = v(xpost.ctl2)
 let sense1_err_mv = (v(xpost.sense1) - v(xpost.setp1))*1e3
 let sense2_err_mv = (v(xpost.sense2) - v(xpost.setp2))*1e3
 print ctl1_op ctl2_op sense1_err_mv sense2_err_mv v(in) v(xpost.setp1) v(xpost.n1a) v(xpost.n1b) v(xpost.gout1) v(xpost.setp2) v(xpost.gout2) v(out) v(ref) supply_dark_ua
+let out_err_mv = (v(out) - v(ref))*1e3
+print out_err_mv
 
 * linear chain at rest
 ac dec 20 100 1g
@@ -39,9 +36,9 @@ let a_g1a = mag(v(xpost.n1a)/v(xpost.sense1))
 let a_g1b = mag(v(xpost.n1b)/v(xpost.n1a))
 let a_g1c = mag(v(xpost.gout1)/v(xpost.n1b))
 let a_ls2 = mag(v(xpost.sense2)/v(xpost.gout1))
-let a_g2a = mag(v(xpost.n2a)/v(xpost.sense2))
-let a_g2b = mag(v(xpost.gout2)/v(xpost.n2a))
-let a_lin = mag(v(xpost.gout2)/v(in))
+let a_g2a = mag(v(xpost.gout2)/v(xpost.sense2))
+let a_g2b = mag(v(out)/v(xpost.gout2))
+let a_lin = mag(v(out)/v(in))
 let z_sense1 = mag(v(xpost.sense1)/v(src))
 meas ac ls1_gain find a_ls1 at=500k
 meas ac g1a_gain find a_g1a at=500k
@@ -72,17 +69,5 @@ let loop1_hp_khz = loop1_hp/1e3
 let lin_gain_db = db(lin_gain)
 print ls1_gain g1a_gain g1b_gain g1c_gain ls2_gain g2a_gain g2b_gain lin_gain_db
 print ls1_bw_mhz g1a_bw_mhz g1b_bw_mhz g1c_bw_mhz ls2_bw_mhz g2a_bw_mhz g2b_bw_mhz loop1_hp_khz
-
-* output stage at its switching point
-dc itrim -300n 300n 1n
-meas dc itrip when v(xpost.swing)=0.9 cross=1
-alter itrim dc = itrip
-op
-print v(xpost.swing) v(out)
-ac dec 20 100 1g
-let a_total = mag(v(xpost.swing)/v(in))
-meas ac total_gain find a_total at=500k
-let total_gain_db = db(total_gain)
-print total_gain_db
 .endc
 .end
