@@ -16,85 +16,62 @@ XL1PA da1 PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=3 ad=2.32 as=2.32 pd=16.58 ps
 XL1PB sense1 PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; copy of XL1PA
 XR1LA da1 cm1 VSS sky130_fd_pr__res_high_po w=0.35 l=491 ; 490 kohm, equals XR1LB in parallel with F above the F corner
 XR1LB sense1 cm1 VSS sky130_fd_pr__res_high_po w=0.35 l=651 ; 650 kohm, gain 2.5 from IN, sense1 pole near 1.8 MHz
-
-* LOOP 1 LEVEL SHIFT COMMON NODE
-* A copy of G1a with its input tied to its output, so sense1 rests at the G1a threshold.
-XC1SP highc1 pgatec1 VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XC1P cm1 cm1 highc1 VDD sky130_fd_pr__pfet_01v8 W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XC1N cm1 cm1 lowc1 VSS sky130_fd_pr__nfet_01v8 W=6 L=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XC1SN lowc1 ngatec1 VSS VSS sky130_fd_pr__nfet_01v8 W=2.6 L=6.5 ad=0.754 as=0.754 pd=5.78 ps=5.78
-XC1D cm1 cm1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XC1RP pgatec1 pstarve VSS sky130_fd_pr__res_high_po w=0.35 l=3001
-XC1CP pgatec1 highc1 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-XC1RN ngatec1 nstarve VSS sky130_fd_pr__res_high_po w=0.35 l=3001
-XC1CN ngatec1 lowc1 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+XL1C cm1 cm1 VSS VSS sky130_fd_pr__nfet_01v8 W=7 L=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; cm1 at setp1 with only the XL1PC feed
+XL1PC cm1 PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=6 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.29 uA feed for XL1C
 
 * LOOP 1 THRESHOLD CONTROL
-* ctl1 sets a current in XV1C that lifts vr1 through XV1RV and XV1D. vr1 is the doublet's
-* reference, so the threshold falls with ctl1 and E sees only a gate. The slope is 0.56 V/V
-* rather than 0.3 because the pattern moves the mean of IN at 200 nA and loop 1 follows it, so
-* a steeper slope keeps ctl1 in a narrower band. It also centres ctl1 near 0.65 V, which is
-* close to the OTA mirror and keeps its systematic offset small.
-XV1RC VDD source1 VSS sky130_fd_pr__res_high_po w=0.35 l=851 ; 850 kohm degeneration, sets the 0.56 V/V slope
-XV1C vr1 ctl1 source1 VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; control device, fades out above 0.95 V of ctl1
+* ctl1 sets a current in XV1C that lifts vr1 across XV1RV. vr1 is the doublet's reference,
+* so the threshold falls with ctl1 and E sees only a gate. The slope is about 2.9 V/V at
+* every corner because the mean of IN moves with the pattern at 200 nA and settles over a few
+* hundred microseconds after power-up, and loop 1 follows it. The steep slope keeps the
+* ripple of ctl1 from one pattern period to the next within 5 mV.
+XV1RC VDD source1 VSS sky130_fd_pr__res_high_po w=0.35 l=201 ; 200 kohm degeneration
+XV1C vr1 ctl1 source1 VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; control device, 0.43 uA, ctl1 near 0.6 V
 XV1P vr1 PB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 64 nA keeps vr1 defined when XV1C is off, small for a low floor
-XV1RV vr1 diode1 VSS sky130_fd_pr__res_high_po w=0.35 l=601 ; 600 kohm, sets the vr1 range
-XV1D diode1 diode1 VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; diode, vr1 near 0.6 V at the middle of the range
-XV1F vr1 VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF, filters the noise of the control path above 110 kHz
-
-* STARVING BIAS
-* The starving gates hang on pstarve and nstarve, not on PB and NB. Their 3 Mohm feeds carry
-* stage signal back, and on PB and NB it reached the TIA and the level shifts (stability at tt
-* read loop margins of -13 and -17 degrees).
-XSPN pstarve NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSPD pstarve pstarve VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XSPF VDD pstarve sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XSNP nstarve PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XSND nstarve nstarve VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=6 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XSNF nstarve VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XV1RV vr1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1201 ; 1.2 Mohm, sets vr1 and the slope
+XV1F vr1 VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 ; 1 pF, filters the noise of the control path above 130 kHz
 
 * LOOP 1 GAIN STAGES
-* Current-starved push-pull inverters with an NMOS diode load. A starved stage with fixed
-* branch currents has no gain, so each starving gate is fed through 3 Mohm and tied to its own
-* drain by 1 pF. Above about 50 kHz each starving device then acts as a diode and the stage
-* gains about 3, while PB and NB still set the current at DC.
-XG1ASP high1a pgate1a VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XG1AP n1a sense1 high1a VDD sky130_fd_pr__pfet_01v8 W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XG1AN n1a sense1 low1a VSS sky130_fd_pr__nfet_01v8 W=6 L=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XG1ASN low1a ngate1a VSS VSS sky130_fd_pr__nfet_01v8 W=2.6 L=6.5 ad=0.754 as=0.754 pd=5.78 ps=5.78
-XG1AD n1a n1a VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XG1ARP pgate1a pstarve VSS sky130_fd_pr__res_high_po w=0.35 l=3001
-XG1ACP pgate1a high1a sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-XG1ARN ngate1a nstarve VSS sky130_fd_pr__res_high_po w=0.35 l=3001
-XG1ACN ngate1a low1a sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-
-XG1BSP high1b pgate1b VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XG1BP n1b n1a high1b VDD sky130_fd_pr__pfet_01v8 W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XG1BN n1b n1a low1b VSS sky130_fd_pr__nfet_01v8 W=6 L=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XG1BSN low1b ngate1b VSS VSS sky130_fd_pr__nfet_01v8 W=2.6 L=6.5 ad=0.754 as=0.754 pd=5.78 ps=5.78
-XG1BD n1b n1b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XG1BRP pgate1b pstarve VSS sky130_fd_pr__res_high_po w=0.35 l=3001
-XG1BCP pgate1b high1b sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-XG1BRN ngate1b nstarve VSS sky130_fd_pr__res_high_po w=0.35 l=3001
-XG1BCN ngate1b low1b sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-
-XG1CSP high1c pgate1c VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XG1CP gout1 n1b high1c VDD sky130_fd_pr__pfet_01v8 W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XG1CN gout1 n1b low1c VSS sky130_fd_pr__nfet_01v8 W=6 L=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XG1CSN low1c ngate1c VSS VSS sky130_fd_pr__nfet_01v8 W=2.6 L=6.5 ad=0.754 as=0.754 pd=5.78 ps=5.78
-XG1CD gout1 gout1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XG1CRP pgate1c pstarve VSS sky130_fd_pr__res_high_po w=0.35 l=3001
-XG1CCP pgate1c high1c sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-XG1CRN ngate1c nstarve VSS sky130_fd_pr__res_high_po w=0.35 l=3001
-XG1CCN ngate1c low1c sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+* Each gain stage is an NMOS input with a PMOS source and an NMOS diode (gain = W ratio,
+* set-point = an NMOS gate-source voltage). G1a is three units in parallel for matching.
+* Every stage and the replica hold 7 squares at L = 1 in total, so their set-points agree
+* whatever the split. The diodes are drawn at L = 2 for area, and an L = 2 device carries
+* 1.74 times the current of an L = 1 device of the same W/L, so W = 1.61 at L = 2 stands for
+* 1.4 at L = 1. Longer diodes load the stage outputs enough to push the delay at 2 Mchip/s
+* past a chip.
+* G1a has gain 4 so that G1b refers to sense1 at a quarter. G1b and G1c have gain 1.5 to
+* hold the gain to gout1 near 10, where a 3 sigma offset still leaves gout1 in its linear
+* range and the transimpedance used to refer it does not collapse.
+XG1A1P n1a PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=6 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.29 uA unit, long for current matching
+XG1A1N n1a sense1 VSS VSS sky130_fd_pr__nfet_01v8 W=5.6 L=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 ; 17 um2 over three units, the sense1 load sets the limit
+XG1A1D n1a n1a VSS VSS sky130_fd_pr__nfet_01v8 W=1.61 L=2 ad=0.4669 as=0.4669 pd=3.8 ps=3.8 ; 1.4 squares at L = 1, gain 4
+XG1A2P n1a PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=6 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; unit 2 of G1a
+XG1A2N n1a sense1 VSS VSS sky130_fd_pr__nfet_01v8 W=5.6 L=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 ; unit 2 of G1a
+XG1A2D n1a n1a VSS VSS sky130_fd_pr__nfet_01v8 W=1.61 L=2 ad=0.4669 as=0.4669 pd=3.8 ps=3.8 ; unit 2 of G1a
+XG1A3P n1a PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=6 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; unit 3 of G1a
+XG1A3N n1a sense1 VSS VSS sky130_fd_pr__nfet_01v8 W=5.6 L=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 ; unit 3 of G1a
+XG1A3D n1a n1a VSS VSS sky130_fd_pr__nfet_01v8 W=1.61 L=2 ad=0.4669 as=0.4669 pd=3.8 ps=3.8 ; unit 3 of G1a
+* G1a carries no low clamp because its input swings 220 mV at 200 nA and the clamp would
+* then draw microamperes. Its output falls to about 30 mV instead.
+XG1BP n1b PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=6 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; unit current
+XG1BN n1b n1a VSS VSS sky130_fd_pr__nfet_01v8 W=4.2 L=1 ad=1.218 as=1.218 pd=8.98 ps=8.98 ; gain 1.5 split of the 7 squares
+XG1BD n1b n1b VSS VSS sky130_fd_pr__nfet_01v8 W=3.22 L=2 ad=0.9338 as=0.9338 pd=7.02 ps=7.02 ; 2.8 squares at L = 1
+XG1BC VDD vclamp n1b VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; low clamp about 130 mV under the set-point
+XG1CP gout1 PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=6 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; unit current
+XG1CN gout1 n1b VSS VSS sky130_fd_pr__nfet_01v8 W=4.2 L=1 ad=1.218 as=1.218 pd=8.98 ps=8.98 ; as XG1BN
+XG1CD gout1 gout1 VSS VSS sky130_fd_pr__nfet_01v8 W=3.22 L=2 ad=0.9338 as=0.9338 pd=7.02 ps=7.02 ; as XG1BD
+XG1CC VDD vclamp gout1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; low clamp about 130 mV under the set-point
 
 * LOOP 1 REPLICA
-* The gate networks carry no DC current and are left out of the replicas.
-XR1SP highr1 pstarve VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XR1P setp1 setp1 highr1 VDD sky130_fd_pr__pfet_01v8 W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XR1N setp1 setp1 lowr1 VSS sky130_fd_pr__nfet_01v8 W=6 L=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XR1SN lowr1 nstarve VSS VSS sky130_fd_pr__nfet_01v8 W=2.6 L=6.5 ad=0.754 as=0.754 pd=5.78 ps=5.78
-XR1D setp1 setp1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XR1AP setp1 PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=6 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; copy of G1a, beside it in layout
+XR1AN setp1 setp1 VSS VSS sky130_fd_pr__nfet_01v8 W=5.6 L=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 ; copy of XG1A1N
+XR1AD setp1 setp1 VSS VSS sky130_fd_pr__nfet_01v8 W=1.61 L=2 ad=0.4669 as=0.4669 pd=3.8 ps=3.8 ; copy of XG1A1D
+XR1BP setp1 PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=6 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; unit 2 of the replica
+XR1BN setp1 setp1 VSS VSS sky130_fd_pr__nfet_01v8 W=5.6 L=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 ; unit 2 of the replica
+XR1BD setp1 setp1 VSS VSS sky130_fd_pr__nfet_01v8 W=1.61 L=2 ad=0.4669 as=0.4669 pd=3.8 ps=3.8 ; unit 2 of the replica
+XR1CP setp1 PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=6 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; unit 3 of the replica
+XR1CN setp1 setp1 VSS VSS sky130_fd_pr__nfet_01v8 W=5.6 L=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 ; unit 3 of the replica
+XR1CD setp1 setp1 VSS VSS sky130_fd_pr__nfet_01v8 W=1.61 L=2 ad=0.4669 as=0.4669 pd=3.8 ps=3.8 ; unit 3 of the replica
 
 * LOOP 1 FILTER
 * The 2 Mohm resistor is split in four so that sense1 sees a quarter of its substrate
@@ -108,27 +85,39 @@ XF1 filt1 VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; 0.45 pF, with the OTA gate 
 * LOOP 1 OTA
 * The mirror is degenerated so that its mismatch refers to the input at 30 to 40%, and
 * the tail is small because the steep control slope and the LS1 gain of 2.5 would otherwise
-* put the crossover above 18 kHz.
-XO1T otail1 PB VDD VDD sky130_fd_pr__pfet_01v8 W=6.4 L=16 ad=1.856 as=1.856 pd=13.38 ps=13.38 ; about four times the old 42 nA, so E slews from VDD faster
-XO1A omirror1 setp1 osource1a VDD sky130_fd_pr__pfet_01v8 W=40 L=10 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; weak inversion, 400 um2 for 0.4 mV pair sigma
-XO1B ctl1 filt1 osource1b VDD sky130_fd_pr__pfet_01v8 W=40 L=10 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; matched to XO1A
-XO1SA osource1a otail1 VSS sky130_fd_pr__res_high_po w=0.35 l=1001
-XO1SB osource1b otail1 VSS sky130_fd_pr__res_high_po w=0.35 l=1001
+* put the crossover above 18 kHz. Narrower tail devices give no less current, so the tail is
+* a series stack.
+XO1T otail1 PB ostack1a VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 6 nA tail of five in series, crossover 12 to 15 kHz
+XO1S1 ostack1a PB ostack1b VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; tail
+XO1S2 ostack1b PB ostack1c VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; tail
+XO1S3 ostack1c PB ostack1d VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; tail
+XO1S4 ostack1d PB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; tail, top
+XO1A omirror1 setp1 otail1 VDD sky130_fd_pr__pfet_01v8 W=40 L=10 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; weak inversion, 400 um2 for 0.4 mV pair sigma
+XO1B ctl1 filt1 otail1 VDD sky130_fd_pr__pfet_01v8 W=40 L=10 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; matched to XO1A
 XO1M omirror1 omirror1 mirror1a VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long mirror
 XO1N ctl1 omirror1 mirror1b VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matched to XO1M
 XO1RM mirror1a VSS VSS sky130_fd_pr__res_high_po w=0.35 l=3001 ; 3 Mohm, mirror gm falls to 30 to 40%
 XO1RN mirror1b VSS VSS sky130_fd_pr__res_high_po w=0.35 l=3001 ; matched to XO1RM
 
 * LOOP 1 CAPACITOR
-* XV1C refers to.
-XE1A ctl1 VDD sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6 ; 1.65 pF
-XE1B ctl1 VDD sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6 ; 1.65 pF
-XE1C ctl1 VDD sky130_fd_pr__cap_mim_m3_1 w=33.3 l=33.3 ; 2.2 pF, 10 pF in all, every unit to VDD as XV1C refers to VDD
-XE1D ctl1 VDD sky130_fd_pr__cap_mim_m3_1 w=33.3 l=33.3 ; 2.2 pF, 10 pF in all, every unit to VDD as XV1C refers to VDD
-XE1E ctl1 VDD sky130_fd_pr__cap_mim_m3_1 w=33.3 l=33.3 ; 2.2 pF, 10 pF in all, every unit to VDD as XV1C refers to VDD
+* E returns to ebase1, a diode-connected copy of XV1C and XV1RC that carries about the
+* current of XV1C, so ebase1 sits within about 30 mV of where ctl1 settles and follows VDD.
+* At power-up ctl1 starts close to its final value, which the small OTA tail could not
+* otherwise reach in time, and a supply step moves ctl1 with the source of XV1C. XB1C
+* returns the OTA's fast current to VDD, where the diode alone would leave about 300 kohm in
+* series with E.
+XE1A ctl1 ebase1 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF, 10 pF in all
+XE1B ctl1 ebase1 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF
+XE1C ctl1 ebase1 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF
+XE1D ctl1 ebase1 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF
+XE1E ctl1 ebase1 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF
+XB1R VDD bsource1 VSS sky130_fd_pr__res_high_po w=0.35 l=201 ; copy of XV1RC
+XB1D ebase1 ebase1 bsource1 VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; copy of XV1C
+XB1S ebase1 NB VSS VSS sky130_fd_pr__nfet_01v8 W=2.8 L=4 ad=0.812 as=0.812 pd=6.18 ps=6.18 ; 0.44 uA
+XB1C VDD ebase1 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 ; 1 pF
 
 * LOOP 2 LEVEL SHIFT
-* PMOS pair with resistive degeneration, since gout1 falls close to VSS when G1c limits.
+* gout1 swings from about 0.39 to 0.55 V, so this pair is PMOS with resistive degeneration.
 XL2A da2 gout1 source2a VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; small, it loads gout1
 XL2B sense2 vr2 source2b VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matched to XL2A
 XL2R source2a source2b VSS sky130_fd_pr__res_high_po w=0.35 l=120 ; 120 kohm, linear over the limited gout1 swing
@@ -138,18 +127,8 @@ XL2SA da2 NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps
 XL2SB sense2 NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; copy of XL2SA
 XR2LA da2 cm2 VSS sky130_fd_pr__res_high_po w=0.35 l=401 ; equals XR2LB in parallel with F
 XR2LB sense2 cm2 VSS sky130_fd_pr__res_high_po w=0.35 l=501 ; 500 kohm, gain about 1 from gout1
-
-* LOOP 2 LEVEL SHIFT COMMON NODE
-* A copy of G2a, as for loop 1.
-XC2SP highc2 pgatec2 VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XC2P cm2 cm2 highc2 VDD sky130_fd_pr__pfet_01v8 W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XC2N cm2 cm2 lowc2 VSS sky130_fd_pr__nfet_01v8 W=6 L=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XC2SN lowc2 ngatec2 VSS VSS sky130_fd_pr__nfet_01v8 W=2.6 L=6.5 ad=0.754 as=0.754 pd=5.78 ps=5.78
-XC2D cm2 cm2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XC2RP pgatec2 pstarve VSS sky130_fd_pr__res_high_po w=0.35 l=3001
-XC2CP pgatec2 highc2 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-XC2RN ngatec2 nstarve VSS sky130_fd_pr__res_high_po w=0.35 l=3001
-XC2CN ngatec2 lowc2 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+XL2C cm2 cm2 VSS VSS sky130_fd_pr__nfet_01v8 W=9 L=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; cm2 near setp2
+XL2PC cm2 PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=12 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.14 uA feed for XL2C
 
 * LOOP 2 THRESHOLD CONTROL
 * vr2 sits near 0.44 V, within a diode drop of ground, so a diode under XV2RV would leave no
@@ -163,39 +142,21 @@ XV2RV vr2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=2001 ; 2 Mohm, sets vr2 and
 XV2F vr2 VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; 0.45 pF, a larger one adds a pole at 40 kHz to loop 2
 
 * LOOP 2 GAIN STAGES
-XG2ASP high2a pgate2a VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XG2AP gout2 sense2 high2a VDD sky130_fd_pr__pfet_01v8 W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XG2AN gout2 sense2 low2a VSS sky130_fd_pr__nfet_01v8 W=6 L=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XG2ASN low2a ngate2a VSS VSS sky130_fd_pr__nfet_01v8 W=2.6 L=6.5 ad=0.754 as=0.754 pd=5.78 ps=5.78
-XG2AD gout2 gout2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XG2ARP pgate2a pstarve VSS sky130_fd_pr__res_high_po w=0.35 l=3001
-XG2ACP pgate2a high2a sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-XG2ARN ngate2a nstarve VSS sky130_fd_pr__res_high_po w=0.35 l=3001
-XG2ACN ngate2a low2a sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-
-XG2BSP high2b pgate2b VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XG2BP OUT gout2 high2b VDD sky130_fd_pr__pfet_01v8 W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XG2BN OUT gout2 low2b VSS sky130_fd_pr__nfet_01v8 W=6 L=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XG2BSN low2b ngate2b VSS VSS sky130_fd_pr__nfet_01v8 W=2.6 L=6.5 ad=0.754 as=0.754 pd=5.78 ps=5.78
-XG2BD OUT OUT VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XG2BRP pgate2b pstarve VSS sky130_fd_pr__res_high_po w=0.35 l=3001
-XG2BCP pgate2b high2b sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-XG2BRN ngate2b nstarve VSS sky130_fd_pr__res_high_po w=0.35 l=3001
-XG2BCN ngate2b low2b sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+XG2AP n2a PB VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=12 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 0.27 uA unit, 192 um2 for current matching
+XG2AN n2a sense2 VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; unit
+XG2AD n2a n2a VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit diode, gain 2.5 by W ratio
+XG2AC VDD vclamp n2a VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; unit clamp
+XG2BP gout2 PB VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=12 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; as XG2AP
+XG2BN gout2 n2a VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; as XG2AN
+XG2BD gout2 gout2 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as XG2AD
+XG2BC VDD vclamp gout2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; unit clamp
 
 * LOOP 2 REPLICA
-XR2SP highr2 pstarve VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XR2P setp2 setp2 highr2 VDD sky130_fd_pr__pfet_01v8 W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XR2N setp2 setp2 lowr2 VSS sky130_fd_pr__nfet_01v8 W=6 L=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XR2SN lowr2 nstarve VSS VSS sky130_fd_pr__nfet_01v8 W=2.6 L=6.5 ad=0.754 as=0.754 pd=5.78 ps=5.78
-XR2D setp2 setp2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* OUTPUT REPLICA
-XR3SP highr3 pstarve VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XR3P REF REF highr3 VDD sky130_fd_pr__pfet_01v8 W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XR3N REF REF lowr3 VSS sky130_fd_pr__nfet_01v8 W=6 L=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XR3SN lowr3 nstarve VSS VSS sky130_fd_pr__nfet_01v8 W=2.6 L=6.5 ad=0.754 as=0.754 pd=5.78 ps=5.78
-XR3D REF REF VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* A full unit, so that its clamp shifts setp2 exactly as the G2a clamp shifts its set-point.
+XR2P setp2 PB VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=12 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; copy of XG2AP
+XR2N setp2 setp2 VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; copy of XG2AN
+XR2D setp2 setp2 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; copy of XG2AD
+XR2C VDD vclamp setp2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; copy of XG2AC
 
 * LOOP 2 FILTER
 XF2A sense2 filt2a VSS sky130_fd_pr__res_high_po w=0.35 l=501 ; 500 kohm segment
@@ -205,22 +166,63 @@ XF2D filt2c filt2 VSS sky130_fd_pr__res_high_po w=0.35 l=501 ; segment
 XF2 filt2 VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF
 
 * LOOP 2 OTA
-XO2T otail2 PB VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=16 ad=4.640 as=4.640 pd=32.58 ps=32.58 ; about three times the old 77 nA, for slew
-XO2A omirror2 setp2 osource2a VDD sky130_fd_pr__pfet_01v8 W=40 L=10 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; as XO1A
-XO2B ctl2 filt2 osource2b VDD sky130_fd_pr__pfet_01v8 W=40 L=10 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; matched to XO2A
-XO2SA osource2a otail2 VSS sky130_fd_pr__res_high_po w=0.35 l=551
-XO2SB osource2b otail2 VSS sky130_fd_pr__res_high_po w=0.35 l=551
+XO2T otail2 PB VDD VDD sky130_fd_pr__pfet_01v8 W=5.5 L=16 ad=1.595 as=1.595 pd=11.58 ps=11.58 ; 77 nA tail, crossover 9.8 kHz
+XO2A omirror2 setp2 otail2 VDD sky130_fd_pr__pfet_01v8 W=40 L=10 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; as XO1A
+XO2B ctl2 filt2 otail2 VDD sky130_fd_pr__pfet_01v8 W=40 L=10 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; matched to XO2A
 XO2M omirror2 omirror2 mirror2a VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as XO1M
 XO2N ctl2 omirror2 mirror2b VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matched to XO2M
 XO2RM mirror2a VSS VSS sky130_fd_pr__res_high_po w=0.35 l=3001 ; as XO1RM
 XO2RN mirror2b VSS VSS sky130_fd_pr__res_high_po w=0.35 l=3001 ; matched to XO2RM
 
 * LOOP 2 CAPACITOR
-XE2A ctl2 VDD sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6 ; 1.65 pF
-XE2B ctl2 VDD sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6 ; 1.65 pF
-XE2C ctl2 VDD sky130_fd_pr__cap_mim_m3_1 w=33.3 l=33.3 ; 2.2 pF, 10 pF in all, every unit to VDD as XV1C refers to VDD
-XE2D ctl2 VDD sky130_fd_pr__cap_mim_m3_1 w=33.3 l=33.3 ; 2.2 pF, 10 pF in all, every unit to VDD as XV1C refers to VDD
-XE2E ctl2 VDD sky130_fd_pr__cap_mim_m3_1 w=33.3 l=33.3 ; 2.2 pF, 10 pF in all, every unit to VDD as XV1C refers to VDD
+* E returns to ebase2 as in loop 1. A plain diode lands close enough to where ctl2 settles,
+* because the loop 2 OTA tail slews E more than ten times faster.
+XE2A ctl2 ebase2 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF, 10 pF in all
+XE2B ctl2 ebase2 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF
+XE2C ctl2 ebase2 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF
+XE2D ctl2 ebase2 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF
+XE2E ctl2 ebase2 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF
+XB2D ebase2 ebase2 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1.1 V under VDD, as ctl2
+XB2S ebase2 NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 0.3 uA
+XB2C VDD ebase2 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 ; 1 pF
+
+* LAST STAGE
+* G2c limits like the others and ends the postamp. Its W ratio of 8 puts the high level, with
+* the input device off, about 90 mV above REF, and its clamp holds the low level 150 to
+* 170 mV under it. It is two units for faster edges into the comparator. A unit holds 9
+* squares against 7 in G2a and G2b, so with gout2 at setp2 OUT rests about 50 mV under REF
+* in the dark and CHIP stays low without light.
+XG3AP OUT PB VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=12 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 0.27 uA unit
+XG3AN OUT gout2 VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; unit input
+XG3AD OUT OUT VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit diode, gain 8
+XG3AC VDD vclamp OUT VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; unit clamp
+XG3BP OUT PB VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=12 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; unit 2
+XG3BN OUT gout2 VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; unit 2
+XG3BD OUT OUT VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit 2
+XG3BC VDD vclamp OUT VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; unit 2
+
+* LAST STAGE REPLICA
+* REF is an exact copy of G2c with its input tied to its output. Nothing but the comparator
+* gate loads it.
+XR3AP REF PB VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=12 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; copy of XG3AP
+XR3AN REF REF VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; copy of XG3AN
+XR3AD REF REF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; copy of XG3AD
+XR3AC VDD vclamp REF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; copy of XG3AC
+XR3BP REF PB VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=12 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; unit 2 of the replica
+XR3BN REF REF VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; unit 2 of the replica
+XR3BD REF REF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit 2 of the replica
+XR3BC VDD vclamp REF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; unit 2 of the replica
+
+* CLAMP BIAS
+* vclamp sits one follower above a half-unit replica, so each clamp conducts about 5 nA at the
+* set-point and takes over about 130 mV below it.
+XKP vclamp PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.1 uA through the follower
+XKD vclamp vclamp clampref VSS sky130_fd_pr__nfet_01v8 W=8.4 L=0.5 ad=2.436 as=2.436 pd=17.38 ps=17.38 ; 20 times a clamp device
+XKGP clampref PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=12 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; half unit
+XKGN clampref clampref VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; half unit input
+XKGD clampref clampref VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; half unit diode
+XKGC VDD vclamp clampref VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; clamp as in the stages
+XKF vclamp VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF, holds vclamp against the stage edges
 
 * WIRE LOADS
 Cwire_sense1 sense1 VSS 10f
@@ -233,8 +235,11 @@ Cwire_setp1 setp1 VSS 5f
 Cwire_sense2 sense2 VSS 10f
 Cwire_da2 da2 VSS 3f
 Cwire_vr2 vr2 VSS 3f
-Cwire_gout2 gout2 VSS 3f
+Cwire_n2a n2a VSS 3f
+Cwire_gout2 gout2 VSS 5f
 Cwire_setp2 setp2 VSS 5f
+Cwire_ebase1 ebase1 VSS 3f
+Cwire_ebase2 ebase2 VSS 3f
 Cwire_out OUT VSS 5f
 Cwire_ref REF VSS 5f
 

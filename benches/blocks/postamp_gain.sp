@@ -36,8 +36,9 @@ let a_g1a = mag(v(xpost.n1a)/v(xpost.sense1))
 let a_g1b = mag(v(xpost.n1b)/v(xpost.n1a))
 let a_g1c = mag(v(xpost.gout1)/v(xpost.n1b))
 let a_ls2 = mag(v(xpost.sense2)/v(xpost.gout1))
-let a_g2a = mag(v(xpost.gout2)/v(xpost.sense2))
-let a_g2b = mag(v(out)/v(xpost.gout2))
+let a_g2a = mag(v(xpost.n2a)/v(xpost.sense2))
+let a_g2b = mag(v(xpost.gout2)/v(xpost.n2a))
+let a_g2c = mag(v(out)/v(xpost.gout2))
 let a_lin = mag(v(out)/v(in))
 let z_sense1 = mag(v(xpost.sense1)/v(src))
 meas ac ls1_gain find a_ls1 at=500k
@@ -47,6 +48,7 @@ meas ac g1c_gain find a_g1c at=500k
 meas ac ls2_gain find a_ls2 at=500k
 meas ac g2a_gain find a_g2a at=500k
 meas ac g2b_gain find a_g2b at=500k
+meas ac g2c_gain find a_g2c at=500k
 meas ac lin_gain find a_lin at=500k
 meas ac ls1_bw when a_ls1=0.7071*ls1_gain fall=last
 meas ac g1a_bw when a_g1a=0.7071*g1a_gain fall=last
@@ -55,6 +57,7 @@ meas ac g1c_bw when a_g1c=0.7071*g1c_gain fall=last
 meas ac ls2_bw when a_ls2=0.7071*ls2_gain fall=last
 meas ac g2a_bw when a_g2a=0.7071*g2a_gain fall=last
 meas ac g2b_bw when a_g2b=0.7071*g2b_gain fall=last
+meas ac g2c_bw when a_g2c=0.7071*g2c_gain fall=last
 meas ac sense1_gain find z_sense1 at=500k
 meas ac loop1_hp when z_sense1=0.7071*sense1_gain rise=1
 let ls1_bw_mhz = ls1_bw/1e6
@@ -64,10 +67,11 @@ let g1c_bw_mhz = g1c_bw/1e6
 let ls2_bw_mhz = ls2_bw/1e6
 let g2a_bw_mhz = g2a_bw/1e6
 let g2b_bw_mhz = g2b_bw/1e6
+let g2c_bw_mhz = g2c_bw/1e6
 let loop1_hp_khz = loop1_hp/1e3
 
 let lin_gain_db = db(lin_gain)
-print ls1_gain g1a_gain g1b_gain g1c_gain ls2_gain g2a_gain g2b_gain lin_gain_db
-print ls1_bw_mhz g1a_bw_mhz g1b_bw_mhz g1c_bw_mhz ls2_bw_mhz g2a_bw_mhz g2b_bw_mhz loop1_hp_khz
+print ls1_gain g1a_gain g1b_gain g1c_gain ls2_gain g2a_gain g2b_gain g2c_gain lin_gain_db
+print ls1_bw_mhz g1a_bw_mhz g1b_bw_mhz g1c_bw_mhz ls2_bw_mhz g2a_bw_mhz g2b_bw_mhz g2c_bw_mhz loop1_hp_khz
 .endc
 .end

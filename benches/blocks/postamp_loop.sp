@@ -17,8 +17,9 @@ Cout out 0 15f
 Cref ref 0 15f
 
 * PROBES
-* A unit AC current into each E node. The OTA output is a current, so the admittance seen
-* there is E plus the loop transadmittance.
+* A unit AC current into each control node. The OTA output is a current, so the admittance
+* across E is E plus the loop transadmittance. E returns to ebase1 and ebase2, which are not
+* AC ground, so the voltage is taken across E.
 Iprobe1 0 xpost.ctl1 dc 0 ac 1
 Iprobe2 0 xpost.ctl2 dc 0 ac 0
 
@@ -32,7 +33,7 @@ print ctl1_op ctl2_op
 * loop 1
 ac dec 50 100 15meg
 let omega = 2*pi*frequency
-let y = 1/v(xpost.ctl1)
+let y = 1/(v(xpost.ctl1) - v(xpost.ebase1))
 let last = length(omega) - 1
 let ce = imag(y[last])/omega[last]
 let t = (y - j(omega*ce))/j(omega*ce)
@@ -50,7 +51,7 @@ alter @iprobe1[acmag] = 0
 alter @iprobe2[acmag] = 1
 ac dec 50 100 15meg
 let omega = 2*pi*frequency
-let y = 1/v(xpost.ctl2)
+let y = 1/(v(xpost.ctl2) - v(xpost.ebase2))
 let last = length(omega) - 1
 let ce = imag(y[last])/omega[last]
 let t = (y - j(omega*ce))/j(omega*ce)
