@@ -28,6 +28,27 @@ Attempt 2 was taken into the postamp with the NMOS starving device at W 2.6 L 6.
 | IN to OUT (dB) | 54.9 | 58.4 | 50.4 |
 | supply, dark (uA) | 6.08 | 5.63 | 6.39 |
 
+## Attempt 4: starved stages in the class-A postamp
+
+The stage of attempt 2 replaced every class-A stage (G1a to G2c) and the replicas of setp1, setp2 and REF in the class-A postamp, which keeps its loops, its E diode nodes, its level shifts and the low clamps on G1b onward. The common nodes of LS1 and LS2 came from copies of G1a and G2a, and vclamp from a starved replica with a 21 nA follower at 20 times the clamp width, so that a clamp draws about 1 nA at the set-point. With the follower at the class-A 0.1 uA, the clamps loaded the stage outputs and every stage after G1a gained only 2.1 at tt. XL2R fell from 120 to 60 kohm for LS2 gain.
+
+postamp_gain in a copy of our own (schematic):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| LS1 gain | 1.18 | 4.04 | 1.34 |
+| G1a gain | 3.28 | 3.69 | 3.09 |
+| G1b, G1c gain | 2.84, 2.94 | 3.21, 3.46 | 2.72, 2.76 |
+| LS2 gain | 0.80 | 0.45 | 0.65 |
+| G2a, G2b, G2c gain | 2.93, 2.90, 2.94 | 3.46, 3.22, 3.49 | 2.71, 2.79, 2.74 |
+| IN to OUT (dB) | 56.2 | 69.3 | 52.5 |
+| G1a bandwidth (MHz) | 8.3 | 6.8 | 8.9 |
+| supply, dark (uA) | 7.64 | 7.19 | 7.90 |
+
+A copy of the chips20n deck at tt read 0 chip errors and 0 glitches but settle_us 394.5, because setp1 and setp2 came within 5 mV of their final values only after about 100 us (pstarve and nstarve settle slowly) and ctl2 still drifted from 0.575 to 0.567 V after 150 us.
+
+It misses 60 dB at tt and ff_hot. LS1 gain moves from 1.2 to 4.0 over corners, since the copy of G1a that sets cm1 and the doublet's own balance no longer agree, and LS2 halving its degeneration raised its gain only from 0.68 to 0.80, because the pair's own 1/gm dominates. The class-A postamp was kept.
+
 ## Open points
 
 - The gain from IN to OUT misses 60 dB at every corner, and the stages miss 10 MHz at ss_cold. LS2, at 0.46 to 0.74, is the cheapest place to find gain.
