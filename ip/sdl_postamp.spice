@@ -20,22 +20,20 @@ XL1C cm1 cm1 VSS VSS sky130_fd_pr__nfet_01v8 W=7 L=1 ad=2.03 as=2.03 pd=14.58 ps
 XL1PC cm1 PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=6 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.29 uA feed for XL1C
 
 * LOOP 1 THRESHOLD CONTROL
-* ctl1 sets a current in XV1C that lifts vr1 through XV1RV and XV1D. vr1 is the doublet's
-* reference, so the threshold falls with ctl1 and E sees only a gate. The slope is 0.56 V/V
-* rather than 0.3 because the pattern moves the mean of IN at 200 nA and loop 1 follows it, so
-* a steeper slope keeps ctl1 in a narrower band. It also centres ctl1 near 0.65 V, which is
-* close to the OTA mirror and keeps its systematic offset small.
-XV1RC VDD source1 VSS sky130_fd_pr__res_high_po w=0.35 l=851 ; 850 kohm degeneration, sets the 0.56 V/V slope
-XV1C vr1 ctl1 source1 VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; control device, fades out above 0.95 V of ctl1
+* ctl1 sets a current in XV1C that lifts vr1 across XV1RV. vr1 is the doublet's reference,
+* so the threshold falls with ctl1 and E sees only a gate. The slope is about 2.9 V/V at
+* every corner because the mean of IN moves with the pattern at 200 nA and settles over a few
+* hundred microseconds after power-up, and loop 1 follows it. The steep slope keeps the
+* ripple of ctl1 from one pattern period to the next within 5 mV.
+XV1RC VDD source1 VSS sky130_fd_pr__res_high_po w=0.35 l=201 ; 200 kohm degeneration
+XV1C vr1 ctl1 source1 VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; control device, 0.43 uA, ctl1 near 0.6 V
 XV1P vr1 PB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 64 nA keeps vr1 defined when XV1C is off, small for a low floor
-XV1RV vr1 diode1 VSS sky130_fd_pr__res_high_po w=0.35 l=601 ; 600 kohm, sets the vr1 range
-XV1D diode1 diode1 VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; diode, vr1 near 0.6 V at the middle of the range
-XV1F vr1 VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF, filters the noise of the control path above 110 kHz
+XV1RV vr1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1201 ; 1.2 Mohm, sets vr1 and the slope
+XV1F vr1 VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 ; 1 pF, filters the noise of the control path above 130 kHz
 
 * LOOP 1 GAIN STAGES
 * Each gain stage is an NMOS input with a PMOS source and an NMOS diode (gain = W ratio,
-* set-point = an NMOS gate-source voltage). Two devices in the stack fit 1.62 V, where a
-* starved inverter with a PMOS input does not. G1a is three units in parallel for matching.
+* set-point = an NMOS gate-source voltage). G1a is three units in parallel for matching.
 * Every stage and the replica hold 7 squares at L = 1 in total, so their set-points agree
 * whatever the split. The diodes are drawn at L = 2 for area, and an L = 2 device carries
 * 1.74 times the current of an L = 1 device of the same W/L, so W = 1.61 at L = 2 stands for
@@ -87,8 +85,13 @@ XF1 filt1 VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; 0.45 pF, with the OTA gate 
 * LOOP 1 OTA
 * The mirror is degenerated so that its mismatch refers to the input at 30 to 40%, and
 * the tail is small because the steep control slope and the LS1 gain of 2.5 would otherwise
-* put the crossover above 18 kHz.
-XO1T otail1 PB VDD VDD sky130_fd_pr__pfet_01v8 W=1.6 L=16 ad=0.464 as=0.464 pd=3.78 ps=3.78 ; 42 nA tail, crossover 13.6 kHz
+* put the crossover above 18 kHz. Narrower tail devices give no less current, so the tail is
+* a series stack.
+XO1T otail1 PB ostack1a VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 6 nA tail of five in series, crossover 12 to 15 kHz
+XO1S1 ostack1a PB ostack1b VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; tail
+XO1S2 ostack1b PB ostack1c VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; tail
+XO1S3 ostack1c PB ostack1d VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; tail
+XO1S4 ostack1d PB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; tail, top
 XO1A omirror1 setp1 otail1 VDD sky130_fd_pr__pfet_01v8 W=40 L=10 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; weak inversion, 400 um2 for 0.4 mV pair sigma
 XO1B ctl1 filt1 otail1 VDD sky130_fd_pr__pfet_01v8 W=40 L=10 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; matched to XO1A
 XO1M omirror1 omirror1 mirror1a VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long mirror
@@ -97,14 +100,21 @@ XO1RM mirror1a VSS VSS sky130_fd_pr__res_high_po w=0.35 l=3001 ; 3 Mohm, mirror 
 XO1RN mirror1b VSS VSS sky130_fd_pr__res_high_po w=0.35 l=3001 ; matched to XO1RM
 
 * LOOP 1 CAPACITOR
-* A third of E returns to VDD. At power-up ctl1 then starts near 0.6 V, close to where it
-* settles, instead of slewing from ground on a 42 nA tail. It also lets ctl1 follow VDD, which
-* XV1C refers to.
-XE1A ctl1 VDD sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6 ; 1.65 pF to VDD
-XE1B ctl1 VDD sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6 ; 1.65 pF to VDD
-XE1C ctl1 VSS sky130_fd_pr__cap_mim_m3_1 w=33.3 l=33.3 ; 2.2 pF, 10 pF in all
-XE1D ctl1 VSS sky130_fd_pr__cap_mim_m3_1 w=33.3 l=33.3 ; 2.2 pF, 10 pF in all
-XE1E ctl1 VSS sky130_fd_pr__cap_mim_m3_1 w=33.3 l=33.3 ; 2.2 pF, 10 pF in all
+* E returns to ebase1, a diode-connected copy of XV1C and XV1RC that carries about the
+* current of XV1C, so ebase1 sits within about 30 mV of where ctl1 settles and follows VDD.
+* At power-up ctl1 starts close to its final value, which the small OTA tail could not
+* otherwise reach in time, and a supply step moves ctl1 with the source of XV1C. XB1C
+* returns the OTA's fast current to VDD, where the diode alone would leave about 300 kohm in
+* series with E.
+XE1A ctl1 ebase1 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF, 10 pF in all
+XE1B ctl1 ebase1 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF
+XE1C ctl1 ebase1 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF
+XE1D ctl1 ebase1 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF
+XE1E ctl1 ebase1 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF
+XB1R VDD bsource1 VSS sky130_fd_pr__res_high_po w=0.35 l=201 ; copy of XV1RC
+XB1D ebase1 ebase1 bsource1 VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; copy of XV1C
+XB1S ebase1 NB VSS VSS sky130_fd_pr__nfet_01v8 W=2.8 L=4 ad=0.812 as=0.812 pd=6.18 ps=6.18 ; 0.44 uA
+XB1C VDD ebase1 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 ; 1 pF
 
 * LOOP 2 LEVEL SHIFT
 * gout1 swings from about 0.39 to 0.55 V, so this pair is PMOS with resistive degeneration.
@@ -165,30 +175,43 @@ XO2RM mirror2a VSS VSS sky130_fd_pr__res_high_po w=0.35 l=3001 ; as XO1RM
 XO2RN mirror2b VSS VSS sky130_fd_pr__res_high_po w=0.35 l=3001 ; matched to XO2RM
 
 * LOOP 2 CAPACITOR
-* Split as E of loop 1.
-XE2A ctl2 VDD sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6 ; 1.65 pF to VDD
-XE2B ctl2 VDD sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6 ; 1.65 pF to VDD
-XE2C ctl2 VSS sky130_fd_pr__cap_mim_m3_1 w=33.3 l=33.3 ; 2.2 pF, 10 pF in all
-XE2D ctl2 VSS sky130_fd_pr__cap_mim_m3_1 w=33.3 l=33.3 ; 2.2 pF, 10 pF in all
-XE2E ctl2 VSS sky130_fd_pr__cap_mim_m3_1 w=33.3 l=33.3 ; 2.2 pF, 10 pF in all
+* E returns to ebase2 as in loop 1. A plain diode lands close enough to where ctl2 settles,
+* because the loop 2 OTA tail slews E more than ten times faster.
+XE2A ctl2 ebase2 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF, 10 pF in all
+XE2B ctl2 ebase2 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF
+XE2C ctl2 ebase2 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF
+XE2D ctl2 ebase2 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF
+XE2E ctl2 ebase2 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF
+XB2D ebase2 ebase2 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1.1 V under VDD, as ctl2
+XB2S ebase2 NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 0.3 uA
+XB2C VDD ebase2 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 ; 1 pF
 
-* OUTPUT STAGE
-* The last stage has no diode. XON1 pulls down from gout2 and XOP1, XOP2 pull up through a
-* mirror fed from n2a, one stage earlier and of opposite phase. At rest the pull-down is twice
-* the pull-up, so swing sits low in the dark and the inverters draw no current.
-XOX mirror n2a VSS VSS sky130_fd_pr__nfet_01v8 W=1.25 L=1 ad=0.362 as=0.362 pd=3.08 ps=3.08 ; quarter of a unit input
-XOD mirror mirror VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; mirror diode
-XOP1 swing mirror VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; copy of XOD
-XOP2 swing mirror VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; copy of XOD, pull-up ratio 2
-XON1 swing gout2 VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; unit input, 0.2 uA at rest
-XI1P drive swing VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; small inverter on the slow node
-XI1N drive swing VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum
-XI2P OUT drive VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives the comparator and its wire
-XI2N OUT drive VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; half of XI2P for equal edges
+* LAST STAGE
+* G2c limits like the others and ends the postamp. Its W ratio of 8 puts the high level, with
+* the input device off, about 90 mV above REF, and its clamp holds the low level 150 to
+* 170 mV under it. It is two units for faster edges into the comparator. A unit holds 9
+* squares against 7 in G2a and G2b, so with gout2 at setp2 OUT rests about 50 mV under REF
+* in the dark and CHIP stays low without light.
+XG3AP OUT PB VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=12 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 0.27 uA unit
+XG3AN OUT gout2 VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; unit input
+XG3AD OUT OUT VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit diode, gain 8
+XG3AC VDD vclamp OUT VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; unit clamp
+XG3BP OUT PB VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=12 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; unit 2
+XG3BN OUT gout2 VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; unit 2
+XG3BD OUT OUT VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit 2
+XG3BC VDD vclamp OUT VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; unit 2
 
-* OUTPUT REPLICA
-XR3P REF PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.1 uA
-XR3N REF REF VSS VSS sky130_fd_pr__nfet_01v8 W=2.6 L=1 ad=0.754 as=0.754 pd=5.78 ps=5.78 ; unit input density, REF at the XON1 threshold
+* LAST STAGE REPLICA
+* REF is an exact copy of G2c with its input tied to its output. Nothing but the comparator
+* gate loads it.
+XR3AP REF PB VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=12 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; copy of XG3AP
+XR3AN REF REF VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; copy of XG3AN
+XR3AD REF REF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; copy of XG3AD
+XR3AC VDD vclamp REF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; copy of XG3AC
+XR3BP REF PB VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=12 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; unit 2 of the replica
+XR3BN REF REF VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; unit 2 of the replica
+XR3BD REF REF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit 2 of the replica
+XR3BC VDD vclamp REF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; unit 2 of the replica
 
 * CLAMP BIAS
 * vclamp sits one follower above a half-unit replica, so each clamp conducts about 5 nA at the
@@ -213,11 +236,10 @@ Cwire_sense2 sense2 VSS 10f
 Cwire_da2 da2 VSS 3f
 Cwire_vr2 vr2 VSS 3f
 Cwire_n2a n2a VSS 3f
-Cwire_gout2 gout2 VSS 3f
+Cwire_gout2 gout2 VSS 5f
 Cwire_setp2 setp2 VSS 5f
-Cwire_mirror mirror VSS 2f
-Cwire_swing swing VSS 2f
-Cwire_drive drive VSS 2f
+Cwire_ebase1 ebase1 VSS 3f
+Cwire_ebase2 ebase2 VSS 3f
 Cwire_out OUT VSS 5f
 Cwire_ref REF VSS 5f
 
