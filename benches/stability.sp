@@ -4,7 +4,8 @@ stability: TIA and replica-bias loop phase margins
 
 * TEST CURRENTS
 * The TIA's margin comes from its two-port impedance matrix (two sweeps), each loop's
-* from the admittance at its capacitor, where the OTA output is a current source.
+* from the admittance across its capacitor E, where the OTA output is a current source. E
+* returns to ebase1 or ebase2, not to a rail, so the admittance is taken across it.
 Itia_in 0 pd_lit dc 0 ac 0
 Itia_out 0 xdut.lit dc 0 ac 0
 Iloop1 0 xdut.xpost.ctl1 dc 0 ac 0
@@ -64,12 +65,12 @@ while case < 5
     if case = 3
       alter @iloop1[acmag] = 1
       ac dec 40 100 100meg
-      let y = 1 / v(xdut.xpost.ctl1)
+      let y = 1 / (v(xdut.xpost.ctl1) - v(xdut.xpost.ebase1))
       alter @iloop1[acmag] = 0
     else
       alter @iloop2[acmag] = 1
       ac dec 40 100 100meg
-      let y = 1 / v(xdut.xpost.ctl2)
+      let y = 1 / (v(xdut.xpost.ctl2) - v(xdut.xpost.ebase2))
       alter @iloop2[acmag] = 0
     end
     let omega = 2 * pi * real(frequency)
