@@ -4,8 +4,8 @@
 
 * NMOS reference, 1 uA
 XMN0 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 0.5 uA/sq, moderate inversion for matching
-XRN IBIAS NB VSS sky130_fd_pr__res_high_po w=0.35 l=600 ; 560 kohm, with CN a 140 kHz pole on NB
-XCN NB VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; 2 pF, filters the diode's and bench source's noise
+XRN IBIAS NB VSS sky130_fd_pr__res_high_po w=0.35 l=600 ; 560 kohm, with CN a 28 kHz pole on NB
+XCN NB VSS sky130_fd_pr__cap_mim_m3_1 w=71 l=71 ; 10 pF, filters the diode's and bench source's noise and supply steps
 
 * PMOS reference, 1 uA
 XMN1 PB NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; copy of XMN0

@@ -20,16 +20,17 @@ XL1C cm1 cm1 VSS VSS sky130_fd_pr__nfet_01v8 W=7 L=1 ad=2.03 as=2.03 pd=14.58 ps
 XL1PC cm1 PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=6 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.29 uA feed for XL1C
 
 * LOOP 1 THRESHOLD CONTROL
-* ctl1 sets a current in XV1C that lifts vr1 across XV1RV. vr1 is the doublet's reference,
-* so the threshold falls with ctl1 and E sees only a gate. The slope is about 2.9 V/V at
-* every corner because the mean of IN moves with the pattern at 200 nA and settles over a few
-* hundred microseconds after power-up, and loop 1 follows it. The steep slope keeps the
-* ripple of ctl1 from one pattern period to the next within 5 mV.
-XV1RC VDD source1 VSS sky130_fd_pr__res_high_po w=0.35 l=201 ; 200 kohm degeneration
-XV1C vr1 ctl1 source1 VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; control device, 0.43 uA, ctl1 near 0.6 V
+* ctl1 sets a current in XV1C that lifts vr1 through XV1RV and XV1D. vr1 is the doublet's
+* reference, so the threshold falls with ctl1 and E sees only a gate. The slope is 0.56 V/V.
+* A steeper slope holds ctl1 in a narrower band while the pattern moves the mean of IN, but
+* it multiplies every disturbance of ctl1 against VDD as well, the noise of E's return among
+* them, and at 2.9 V/V the noise row read 1.0 to 3.3 nA.
+XV1RC VDD source1 VSS sky130_fd_pr__res_high_po w=0.35 l=851 ; 850 kohm degeneration, sets the 0.56 V/V slope
+XV1C vr1 ctl1 source1 VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; control device, fades out above 0.95 V of ctl1
 XV1P vr1 PB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 64 nA keeps vr1 defined when XV1C is off, small for a low floor
-XV1RV vr1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1201 ; 1.2 Mohm, sets vr1 and the slope
-XV1F vr1 VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 ; 1 pF, filters the noise of the control path above 130 kHz
+XV1RV vr1 diode1 VSS sky130_fd_pr__res_high_po w=0.35 l=601 ; 600 kohm, sets the vr1 range
+XV1D diode1 diode1 VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; diode, vr1 near 0.6 V at the middle of the range
+XV1F vr1 VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF, filters the noise of the control path above 110 kHz
 
 * LOOP 1 GAIN STAGES
 * Each gain stage is an NMOS input with a PMOS source and an NMOS diode (gain = W ratio,
@@ -84,14 +85,9 @@ XF1 filt1 VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; 0.45 pF, with the OTA gate 
 
 * LOOP 1 OTA
 * The mirror is degenerated so that its mismatch refers to the input at 30 to 40%, and
-* the tail is small because the steep control slope and the LS1 gain of 2.5 would otherwise
-* put the crossover above 18 kHz. Narrower tail devices give no less current, so the tail is
-* a series stack.
-XO1T otail1 PB ostack1a VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 6 nA tail of five in series, crossover 12 to 15 kHz
-XO1S1 ostack1a PB ostack1b VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; tail
-XO1S2 ostack1b PB ostack1c VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; tail
-XO1S3 ostack1c PB ostack1d VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; tail
-XO1S4 ostack1d PB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; tail, top
+* the tail is small because the control slope and the LS1 gain would otherwise put the
+* crossover above 18 kHz.
+XO1T otail1 PB VDD VDD sky130_fd_pr__pfet_01v8 W=1.6 L=16 ad=0.464 as=0.464 pd=3.78 ps=3.78 ; 42 nA tail, crossover 13.6 kHz
 XO1A omirror1 setp1 otail1 VDD sky130_fd_pr__pfet_01v8 W=40 L=10 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; weak inversion, 400 um2 for 0.4 mV pair sigma
 XO1B ctl1 filt1 otail1 VDD sky130_fd_pr__pfet_01v8 W=40 L=10 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; matched to XO1A
 XO1M omirror1 omirror1 mirror1a VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long mirror
@@ -101,9 +97,10 @@ XO1RN mirror1b VSS VSS sky130_fd_pr__res_high_po w=0.35 l=3001 ; matched to XO1R
 
 * LOOP 1 CAPACITOR
 * E returns to ebase1, a diode-connected copy of XV1C and XV1RC that carries about the
-* current of XV1C, so ebase1 sits within about 30 mV of where ctl1 settles and follows VDD.
-* At power-up ctl1 starts close to its final value, which the small OTA tail could not
-* otherwise reach in time, and a supply step moves ctl1 with the source of XV1C. XB1C
+* current of XV1C, so ebase1 sits within 90 mV of where ctl1 settles (30 mV at tt) and
+* follows VDD.
+* At power-up ctl1 starts close to its final value, which the 42 nA OTA tail would otherwise
+* reach late, and a supply step moves ctl1 with the source of XV1C. XB1C
 * returns the OTA's fast current to VDD, where the diode alone would leave about 300 kohm in
 * series with E.
 XE1A ctl1 ebase1 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF, 10 pF in all
@@ -111,9 +108,9 @@ XE1B ctl1 ebase1 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF
 XE1C ctl1 ebase1 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF
 XE1D ctl1 ebase1 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF
 XE1E ctl1 ebase1 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF
-XB1R VDD bsource1 VSS sky130_fd_pr__res_high_po w=0.35 l=201 ; copy of XV1RC
-XB1D ebase1 ebase1 bsource1 VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; copy of XV1C
-XB1S ebase1 NB VSS VSS sky130_fd_pr__nfet_01v8 W=2.8 L=4 ad=0.812 as=0.812 pd=6.18 ps=6.18 ; 0.44 uA
+XB1R VDD bsource1 VSS sky130_fd_pr__res_high_po w=0.35 l=851 ; copy of XV1RC
+XB1D ebase1 ebase1 bsource1 VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; copy of XV1C
+XB1S ebase1 NB VSS VSS sky130_fd_pr__nfet_01v8 W=1.3 L=4 ad=0.377 as=0.377 pd=3.18 ps=3.18 ; about the current of XV1C
 XB1C VDD ebase1 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 ; 1 pF
 
 * LOOP 2 LEVEL SHIFT
@@ -188,18 +185,18 @@ XB2C VDD ebase2 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 ; 1 pF
 
 * LAST STAGE
 * G2c limits like the others and ends the postamp. Its W ratio of 8 puts the high level, with
-* the input device off, about 90 mV above REF, and its clamp holds the low level 150 to
-* 170 mV under it. It is two units for faster edges into the comparator. A unit holds 9
-* squares against 7 in G2a and G2b, so with gout2 at setp2 OUT rests about 50 mV under REF
-* in the dark and CHIP stays low without light.
+* the input device off, about 90 mV above REF. It has no low clamp, because a clamp here
+* ties the highest-gain node to vclamp, which every other clamp shares, and that feedback
+* peaked the chain's gain near 20 kHz and tripled the noise row at ss_cold. OUT then falls
+* toward VSS on a low level, which the comparator takes. It is two units for faster edges
+* into the comparator. A unit holds 9 squares against 7 in G2a and G2b, so with gout2 at
+* setp2 OUT rests under REF in the dark and CHIP stays low without light.
 XG3AP OUT PB VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=12 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 0.27 uA unit
 XG3AN OUT gout2 VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; unit input
 XG3AD OUT OUT VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit diode, gain 8
-XG3AC VDD vclamp OUT VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; unit clamp
 XG3BP OUT PB VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=12 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; unit 2
 XG3BN OUT gout2 VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; unit 2
 XG3BD OUT OUT VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit 2
-XG3BC VDD vclamp OUT VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; unit 2
 
 * LAST STAGE REPLICA
 * REF is an exact copy of G2c with its input tied to its output. Nothing but the comparator
@@ -207,11 +204,9 @@ XG3BC VDD vclamp OUT VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 
 XR3AP REF PB VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=12 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; copy of XG3AP
 XR3AN REF REF VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; copy of XG3AN
 XR3AD REF REF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; copy of XG3AD
-XR3AC VDD vclamp REF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; copy of XG3AC
 XR3BP REF PB VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=12 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; unit 2 of the replica
 XR3BN REF REF VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; unit 2 of the replica
 XR3BD REF REF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit 2 of the replica
-XR3BC VDD vclamp REF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; unit 2 of the replica
 
 * CLAMP BIAS
 * vclamp sits one follower above a half-unit replica, so each clamp conducts about 5 nA at the
