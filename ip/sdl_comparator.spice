@@ -5,14 +5,14 @@
 * TAIL
 * Eight equal units, so that the hysteresis unit below sets the trip points by its ratio alone.
 * W = 2 um carries about 0.2 uA at PB, not the 0.125 uA of its W/L, because of narrow-width effects.
-XMT1 tail PB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT2 tail PB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT3 tail PB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT4 tail PB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT5 tail PB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT6 tail PB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT7 tail PB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT8 tail PB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT1 tail pb_local VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT2 tail pb_local VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT3 tail pb_local VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT4 tail pb_local VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT5 tail pb_local VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT6 tail pb_local VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT7 tail pb_local VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT8 tail pb_local VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * INPUT PAIR
 * The pair sits in its own well tied to tail. Without the body effect its gate-source voltage is
@@ -27,17 +27,24 @@ XM4 first left VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 p
 * HYSTERESIS
 * One tail unit is steered to the side that holds the present decision, so the pair trips at
 * a current ratio of 9 to 7. With the pair in weak inversion that is about 30 mV of hysteresis.
-XMH hyst PB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMH hyst pb_local VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSL left decide hyst VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSR first OUT hyst VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * SECOND STAGE
-XMP decide PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 1 uA pull-up
+XMP decide pb_local VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 1 uA pull-up
 XMN decide first VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; short for a low trip point and a light load on first
 
 * OUTPUT INVERTER
 XM11 OUT decide VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM12 OUT decide VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* LOCAL BIAS
+* The comparator takes PB through a 25 kHz low-pass. Its tail follows OUT, and through the
+* tail devices' gate-drain capacitance OUT reached PB, which the postamp's earlier stages
+* share, and closed a loop around the whole chain.
+XRPB PB pb_local VSS sky130_fd_pr__res_high_po w=0.35 l=1077 ; 1 Mohm
+XCPB VDD pb_local sky130_fd_pr__cap_mim_m3_1 w=56 l=56 ; 6.3 pF
 
 * WIRE LOADS
 Ctail tail VSS 5f

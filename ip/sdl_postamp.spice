@@ -96,20 +96,19 @@ XO1RM mirror1a VSS VSS sky130_fd_pr__res_high_po w=0.35 l=3001 ; 3 Mohm, mirror 
 XO1RN mirror1b VSS VSS sky130_fd_pr__res_high_po w=0.35 l=3001 ; matched to XO1RM
 
 * LOOP 1 CAPACITOR
-* E returns to ebase1, a diode-connected copy of XV1C and XV1RC that carries about the
-* current of XV1C, so ebase1 sits within 90 mV of where ctl1 settles (30 mV at tt) and
-* follows VDD.
-* At power-up ctl1 starts close to its final value, which the 42 nA OTA tail would otherwise
-* reach late, and a supply step moves ctl1 with the source of XV1C. XB1C
-* returns the OTA's fast current to VDD, where the diode alone would leave about 300 kohm in
-* series with E.
+* E returns to ebase1, a PMOS diode from VDD that sits within 55 mV of where ctl1 settles
+* (16 mV at tt) and follows VDD. At power-up ctl1 starts close to its final value, which the
+* 42 nA OTA tail would otherwise reach late, and a supply step moves ctl1 with the source of
+* XV1C. The diode has no copy of XV1RC, because a resistor in the return puts a zero near the
+* crossover, and ctl1 then follows the OTA's fast current, and because the error of ebase1
+* against VDD from a change of its sink current grows with the drop across that resistor.
+* XB1C returns the OTA's fast current to VDD.
 XE1A ctl1 ebase1 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF, 10 pF in all
 XE1B ctl1 ebase1 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF
 XE1C ctl1 ebase1 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF
 XE1D ctl1 ebase1 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF
 XE1E ctl1 ebase1 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF
-XB1R VDD bsource1 VSS sky130_fd_pr__res_high_po w=0.35 l=851 ; copy of XV1RC
-XB1D ebase1 ebase1 bsource1 VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; copy of XV1C
+XB1D ebase1 ebase1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; lands near ctl1 without a copy of XV1RC
 XB1S ebase1 NB VSS VSS sky130_fd_pr__nfet_01v8 W=1.3 L=4 ad=0.377 as=0.377 pd=3.18 ps=3.18 ; about the current of XV1C
 XB1C VDD ebase1 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 ; 1 pF
 
@@ -191,20 +190,26 @@ XB2C VDD ebase2 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 ; 1 pF
 * toward VSS on a low level, which the comparator takes. It is two units for faster edges
 * into the comparator. A unit holds 9 squares against 7 in G2a and G2b, so with gout2 at
 * setp2 OUT rests under REF in the dark and CHIP stays low without light.
-XG3AP OUT PB VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=12 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 0.27 uA unit
+XG3AP OUT pb_last VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=12 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 0.27 uA unit
 XG3AN OUT gout2 VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; unit input
 XG3AD OUT OUT VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit diode, gain 8
-XG3BP OUT PB VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=12 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; unit 2
+XG3BP OUT pb_last VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=12 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; unit 2
 XG3BN OUT gout2 VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; unit 2
 XG3BD OUT OUT VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit 2
+
+* The last stage and its replica take PB through a 25 kHz low-pass. OUT is the highest-gain
+* node, and the gate-drain capacitance of its sources fed OUT back into PB, which every
+* earlier stage shares, so the chain's gain sagged at 500 kHz and peaked near 30 kHz.
+XPLR PB pb_last VSS sky130_fd_pr__res_high_po w=0.35 l=1077 ; 1 Mohm
+XPLC VDD pb_last sky130_fd_pr__cap_mim_m3_1 w=56 l=56 ; 6.3 pF
 
 * LAST STAGE REPLICA
 * REF is an exact copy of G2c with its input tied to its output. Nothing but the comparator
 * gate loads it.
-XR3AP REF PB VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=12 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; copy of XG3AP
+XR3AP REF pb_last VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=12 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; copy of XG3AP
 XR3AN REF REF VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; copy of XG3AN
 XR3AD REF REF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; copy of XG3AD
-XR3BP REF PB VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=12 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; unit 2 of the replica
+XR3BP REF pb_last VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=12 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; unit 2 of the replica
 XR3BN REF REF VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; unit 2 of the replica
 XR3BD REF REF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit 2 of the replica
 
