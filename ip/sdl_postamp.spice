@@ -96,20 +96,19 @@ XO1RM mirror1a VSS VSS sky130_fd_pr__res_high_po w=0.35 l=3001 ; 3 Mohm, mirror 
 XO1RN mirror1b VSS VSS sky130_fd_pr__res_high_po w=0.35 l=3001 ; matched to XO1RM
 
 * LOOP 1 CAPACITOR
-* E returns to ebase1, a PMOS diode from VDD that sits within 55 mV of where ctl1 settles
-* (16 mV at tt) and follows VDD. At power-up ctl1 starts close to its final value, which the
+* E returns to ebase1, a PMOS diode from VDD that sits within 50 mV of where ctl1 settles
+* (6 mV at tt) and follows VDD. At power-up ctl1 starts close to its final value, which the
 * 42 nA OTA tail would otherwise reach late, and a supply step moves ctl1 with the source of
-* XV1C. The diode has no copy of XV1RC, because a resistor in the return puts a zero near the
-* crossover, and ctl1 then follows the OTA's fast current, and because the error of ebase1
-* against VDD from a change of its sink current grows with the drop across that resistor.
-* XB1C returns the OTA's fast current to VDD.
+* XV1C. The OTA's current flows through the diode, so the diode carries 2 uA to keep its
+* 1/gm, and the ripple that the current leaves on ctl1, small. A copy of XV1RC in series
+* would add to that ripple and to the error of ebase1 when NB moves.
 XE1A ctl1 ebase1 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF, 10 pF in all
 XE1B ctl1 ebase1 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF
 XE1C ctl1 ebase1 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF
 XE1D ctl1 ebase1 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF
 XE1E ctl1 ebase1 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF
-XB1D ebase1 ebase1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; lands near ctl1 without a copy of XV1RC
-XB1S ebase1 NB VSS VSS sky130_fd_pr__nfet_01v8 W=1.3 L=4 ad=0.377 as=0.377 pd=3.18 ps=3.18 ; about the current of XV1C
+XB1D ebase1 ebase1 VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; within 50 mV of where ctl1 settles
+XB1S ebase1 NB VSS VSS sky130_fd_pr__nfet_01v8 W=13 L=4 ad=3.77 as=3.77 pd=26.58 ps=26.58 ; 2 uA, so the OTA current drops little across the diode
 XB1C VDD ebase1 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 ; 1 pF
 
 * LOOP 2 LEVEL SHIFT
@@ -171,15 +170,14 @@ XO2RM mirror2a VSS VSS sky130_fd_pr__res_high_po w=0.35 l=3001 ; as XO1RM
 XO2RN mirror2b VSS VSS sky130_fd_pr__res_high_po w=0.35 l=3001 ; matched to XO2RM
 
 * LOOP 2 CAPACITOR
-* E returns to ebase2 as in loop 1. A plain diode lands close enough to where ctl2 settles,
-* because the loop 2 OTA tail slews E more than ten times faster.
+* E returns to ebase2 as in loop 1, a plain diode at 1.5 uA.
 XE2A ctl2 ebase2 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF, 10 pF in all
 XE2B ctl2 ebase2 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF
 XE2C ctl2 ebase2 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF
 XE2D ctl2 ebase2 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF
 XE2E ctl2 ebase2 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF
-XB2D ebase2 ebase2 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1.1 V under VDD, as ctl2
-XB2S ebase2 NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 0.3 uA
+XB2D ebase2 ebase2 VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; within 30 mV of where ctl2 settles
+XB2S ebase2 NB VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 1.5 uA
 XB2C VDD ebase2 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 ; 1 pF
 
 * LAST STAGE

@@ -69,7 +69,8 @@ At 2 uA the difference amplifier clips, and loop 1 settles with ctl1 near 0.66 V
 The architecture is the SML receiver of "Design of an integrated optical receiver in a standard CMOS process" (Sections III-A to III-C), traded here for power. The rate falls by 155 and the supply current by about 400, so every stage moves from strong to weak inversion at a few microamperes, and the supply falls from 3.3 to 1.8 V.
 
 - Clock and data recovery (Section IV of that paper) is dropped. A continuous-time comparator with hysteresis replaces the clocked decision, and clock recovery will return later on the chip stream.
-- The TIA keeps its single stage with a diode-connected PMOS load, so its open-loop gain is a width ratio. A 25 fF capacitor across R_f keeps it stable when DC light cuts the load off.
-- The difference amplifier is AC coupled through 5 pF on each side, which Manchester coding allows. Its coupling nodes are held at an inverter threshold by replica-biased active resistors. The signal path is an NMOS pair with a tail and a PMOS mirror, and the tail current comes from a local beta multiplier so that the gain holds over corners. The specification asks for a push-pull inverter pair here, so this stays on the pending list.
-- The replica-bias loops move from MHz to about 10 kHz and sense the first gain stage's input, ahead of any limiting, so that their gain and their settling hold from 20 nA to 2 uA. The gain stages are NMOS inputs with PMOS current sources and NMOS diodes, because the kit's pfet_01v8 needs a Vsg near 0.96 V at these currents (the TIA's rest level below VDD, tia_op at tt), which leaves no room for a four-device starved inverter at 1.62 V.
-- The last gain stage has no diode, so OUT swings rail to rail and REF comes from a replica of it.
+- The TIA keeps its single stage with a diode-connected PMOS load, so its open-loop gain is a width ratio. R_f is 270 kohm, the most that leaves the dark TIA room for the 1.8 uA tail of the 2 uA row, because R_f sets most of the noise. 52 fF across R_f keeps the loop stable when DC light cuts the load off.
+- The difference amplifier is the push-pull inverter pair of Section III-B, AC coupled through 5 pF on each side, which Manchester coding allows. At 1.62 V a PMOS and an NMOS gate-source voltage leave no room for the diffusion tail, which arrives as common mode, so the NMOS and PMOS gates of each inverter are coupled and biased apart (2.5 pF each). The two inverters share one PMOS starving source and one NMOS sink from a local beta multiplier, so common mode is rejected ahead of the gain. NMOS diodes limit the gain, and their currents are mirrored into OUT. Replica-biased active resistors hold every gate at its bias inverter's level, and a power-up window ties the gates to their bias for the first 35 to 75 us after a fast supply ramp.
+- The replica-bias loops move from MHz to about 10 kHz and sense the first gain stage's input, ahead of any limiting, so that their gain and their settling hold from 20 nA to 2 uA. Each loop capacitor returns to a PMOS diode that follows VDD, so a supply step leaves the control devices' gate-source voltages alone.
+- The gain stages are NMOS inputs with PMOS current sources and NMOS diodes, not the current-starved push-pull inverters of Section III-C. A starved inverter whose starving devices are saturated has no low-frequency gain, and four recorded attempts to give it gain at every corner missed 60 dB or the settling row (see the notes on failures). This stays open.
+- The postamp ends at its last limiting stage. OUT is that stage's output and REF the threshold of its replica, and the comparator alone makes CMOS levels. Its hysteresis (about 30 mV) comes from one steered tail unit.
