@@ -26,17 +26,11 @@ bench: setup
 signoff: setup stimuli
 	signoff run $(CONFIG)
 
-CROSSED_CORNERS := ss_cold_rc_low ff_hot_1v62 ff_cold_rc_high ss_hot_1v98
+CROSSED_CORNERS := ss_cold_rc_low,ff_hot_1v62,ff_cold_rc_high,ss_hot_1v98
 CROSSED_BENCHES := tia_op tia_ac diffamp_ac diffamp_settle postamp_gain postamp_loop comparator_tran stability noise
 
 crossed: setup
-	mkdir -p build/crossed
-	@for bench in $(CROSSED_BENCHES); do \
-	  for corner in $(CROSSED_CORNERS); do \
-	    signoff sim benches/crossed.toml $$bench --corner $$corner 2>&1 | grep "^$$bench $$corner" \
-	      || echo "$$bench $$corner: no figures"; \
-	  done; \
-	done | tee build/crossed/figures.txt
+	signoff sim benches/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --out build/crossed
 
 clean:
 	rm -rf build spec

@@ -144,43 +144,43 @@ listed with the fix as built and the run that covers it.
      - Two minimum inverters inside the postamp drove OUT rail to rail, so the decision was an
        inverter threshold with neither hysteresis nor a replica, and CHIP could chatter unseen.
      - high
-     - @@11
-     - @@11r
+     - The output stage and its inverters are gone. OUT is the output of a last class-A limiting stage (G2c) and REF a separate replica of it. The comparator (PMOS pair into an NMOS mirror, one steered tail unit of hysteresis, about 30 mV) alone makes CMOS levels. Its 0.24 mV rms of own input noise is sized against in comparator_noise.
+     - glitches row (chips20n), 0 at every corner; out_levels, least margin 71.5 mV over 30 samples at tt; pwd_200n 12.46% at ss_cold. Sign-off run, schematic.
    * - 12
      - The gain stages were class-A NMOS stages with PMOS sources, not the specification's
        current-starved push-pull inverters.
      - high
-     - @@12
-     - @@12r
+     - Not built. A starved stage whose starving devices are saturated has no low-frequency gain (review R1 below). Starving gates tied to their drains by 1 pF gave a stage gain of 2.8 to 3.4 at every corner, but the chain missed 60 dB and the settle row, so the class-A stages stay.
+     - Open as gain_inverters in signoff/pending, with four recorded attempts in the note on current-starved gain inverters. loop1_pm and loop2_pm 56.4 and 55.4 deg (ff_cold), offset 1.32 nA at 3 sigma.
    * - 13
      - The difference amplifier was an NMOS pair with a tail, not the push-pull inverter pair,
        and the noise row failed at 1.123 nA at ff_hot.
      - high
-     - @@13
-     - @@13r
+     - The split-gate push-pull inverter pair: the NMOS and PMOS gates of each inverter are coupled (2.5 pF each) and biased apart, the two inverters share one PMOS source and one NMOS sink, NMOS diodes mirrored into OUT convert to single-ended. R_f rose to 270 kohm, which did most of the noise work.
+     - noise 0.828 nA at ff_hot and at most that at every corner (sign-off run); errors_2u 0 at every corner; diffamp_ac gain 6.87, CMRR 57 dB at tt.
    * - 14
      - A supply step of some tens of millivolts within a microsecond cost chips for tens of
        microseconds.
      - medium
-     - @@14
-     - @@14r
+     - Each loop capacitor returns to a PMOS diode from VDD (2 and 1.5 uA), so a step leaves the control devices alone, and NB has 10 pF instead of 2 pF, so the dip of the bench source on a step is a fifth as deep.
+     - supply_step row, 0 chip errors at every corner (sign-off run, schematic). The first chain lost 12 chips at tt in the same bench.
    * - 15
      - settle_us read 389 us at 200 nA and 2 uA at tt, because ctl1 follows the pattern's mean
        by about 7 mV against a fixed 5 mV band.
      - medium
-     - @@15
-     - @@15r
+     - settle_period_us (downlink.chips) measures settling against each control voltage one pattern period later, which the steady ripple does not move. The loops still follow the drift of IN after power-up.
+     - settle_200n and settle_2u, rows of our own. Missed: no figure at ss_hot and ff_cold (200 nA) and ss_hot and ff_hot (2 uA), 102.5 to 149.0 us elsewhere. settle itself reads 173.4 us at ss_cold, missed. All three are open in signoff/pending.
    * - 16
      - Start-up of the self-biased cells was shown only with the chip benches' 10 us ramp.
      - medium
      - A start-up bench (startup) powers the receiver in the dark with a 1 us and a 1 ms ramp
        and compares the self-biased nodes with the operating point.
-     - @@16r
+     - startup row, at most 2.96 mV (ss_hot) against 10 mV, at every corner (sign-off run).
    * - 17
      - The TIA margin was 46.2 degrees at ff_cold, close to its limit before any wiring.
      - low
      - 52 fF across R_f instead of 25 fF.
-     - @@17r
+     - tia_pm 67.4 deg at ff_cold, its worst (sign-off run).
 
 Review of the revised plan
 --------------------------
@@ -203,25 +203,24 @@ reported four faults.
        low-frequency gain: one stage into a copy of itself gave -9.0 dB at tt and -11.1 dB at
        ff_hot (inputs 8/0.5 and 4/0.5 um).
      - high
-     - @@R1
-     - @@R1r
+     - Four recorded attempts (note on current-starved gain inverters). The class-A stages stay.
+     - See fault 12: gain_inverters is open in signoff/pending.
    * - R2
      - At ss_cold on the 2 uA row a lit chip after a two-chip run puts +0.32 V of common mode
        with 0.24 V differential on the pair. The shared PMOS source falls to 10 mV and the chip
        is lost.
      - high
-     - @@R2
-     - @@R2r
+     - The NMOS and PMOS gates of each inverter are coupled and biased apart, current-limited PMOS-gate bias diodes pull a gate back after a large swing, and a power-up window ties the gates to their bias for 35 to 75 us (note on the push-pull pair, five attempts).
+     - errors_2u 0 at every corner, including ss_cold (sign-off run); diffamp_settle gates within 10 mV in 76.8 us at tt.
    * - R3
      - With R_f of 270 kohm and 25 fF the TIA margin is 46.5 degrees at ff_cold, and the new
        pair's input capacitance takes it to 42.5 degrees.
      - medium
      - 52 fF across R_f.
-     - @@R3r
+     - tia_pm 67.4 deg at ff_cold with the push-pull pair (sign-off run).
    * - R4
      - A chain transient took 195 CPU-seconds, over the 3 CPU-minute cap, and a 1.2 ms start-up
        run of the chain would take about 580.
      - low
      - The start-up bench runs the receiver in the dark, 55 CPU-seconds for both ramps at tt.
-       @@R4
-     - @@R4r
+     - One chain transient and the whole of CI are timed in the README.

@@ -1,42 +1,47 @@
 # sustaindownlink
 
-sustaindownlink is the optical downlink receiver of an implanted neurostimulator, in SKY130. It takes Manchester-coded 850 nm light through the skin at 1 Mchip/s from a two-grid spatially modulated light (SML) detector and returns clean chips from a 1.8 V supply at 40 uA or less. Two identical TIAs feed a difference amplifier that removes the slow diffusion tail common to both grids. A limiting postamplifier with two cascaded replica-bias loops brings the signal to full swing while the loops take out offset, and a continuous-time comparator with hysteresis makes the decision. Every stage runs near weak inversion on nfet_01v8 and pfet_01v8, biased from one bench current.
+sustaindownlink is the optical downlink receiver of an implanted neurostimulator, in SKY130. It takes Manchester-coded 850 nm light through the skin at 1 Mchip/s from a two-grid spatially modulated light (SML) detector and returns clean chips from a 1.8 V supply at 40 uA or less. Two identical TIAs feed a push-pull inverter-pair difference amplifier that removes the slow diffusion tail common to both grids. A limiting postamplifier with two cascaded replica-bias loops amplifies the signal until it limits while the loops take out offset, and a continuous-time comparator with hysteresis compares its last stage with that stage's replica and alone makes the CMOS levels. Every stage runs near weak inversion on nfet_01v8 and pfet_01v8, biased from one bench current.
 
 ```
- lit grid  --> sdl_tia --+                      +---------------------- sdl_postamp ----------------------+
-                         +--> sdl_diffamp ----> |  LS1 -+-> G G G ---> LS2 -+-> G G G(no diode) ----------- |--OUT--> sdl_comparator --> CHIP
- dark grid --> sdl_tia --+   (5 pF coupling)    |   ^   F                ^   F                REP3 ------- |--REF-->  (hysteresis)
-                                                |   E <- OTA <- REP1     E <- OTA <- REP2                   |
- IBIAS --> sdl_bias --> NB, PB to every block   +-----------------------------------------------------------+
+ lit grid  --> sdl_tia --+                       +-------------------- sdl_postamp --------------------+
+                         +--> sdl_diffamp -----> |  LS1 -+-> G G G ---> LS2 -+-> G G G -------------------- |--OUT--> sdl_comparator --> CHIP
+ dark grid --> sdl_tia --+  push-pull inverter   |   ^   F                ^   F        REP (last G) ---- |--REF-->  (hysteresis)
+                            pair, 5 pF coupling  |   E <- OTA <- REP1     E <- OTA <- REP2                |
+ IBIAS --> sdl_bias --> NB, PB to every block    +------------------------------------------------------+
 ```
 
 ## Results
 
-Every figure below is from the schematic (nothing is drawn yet) and names the bench and corner that made it. The corner figures come from `signoff run signoff/downlink.toml`, which writes every row at every corner to build/signoff/downlink/spec/table.md.
+Every figure below is from the schematic (nothing is drawn yet) and comes from one `signoff run signoff/downlink.toml` on this machine, which writes every row at every corner to build/signoff/downlink/spec/table.md. The last five rows are the project's own, from the design review.
 
-| Row | Limit | Result | Where | Bench |
-|---|---|---|---|---|
-| receive_tt: PRBS7 at 200 nA received | 0 chip errors | 0 | tt | chips200n |
-| receive: the same at every corner | 0 chip errors | 0 at all five corners | | chips200n |
-| errors_20n: 20 nA with 1 nA rms injected noise | 0 chip errors | 0 at all five corners | | chips20n |
-| errors_2u: 2 uA | 0 chip errors | 0 at all five corners | | chips2u |
-| pwd_200n: pulse-width distortion at 200 nA | at most 15% of a chip | 6.31% (4.34% at tt) | ss_hot | chips200n |
-| noise: input-referred, 1 kHz to 2 MHz | at most 1 nA rms | 1.123 nA, missed (0.932 at tt) | ff_hot | noise |
-| offset: residual, input-referred, 3 sigma | within 3 nA | -2.02 nA over 30 samples | tt | offset |
-| supply: bench bias current included | at most 40 uA | 25.7 uA | tt | chips200n |
-| settle: both loops after power-up | at most 150 us | 129.6 us (51.1 at tt) | ss_cold | chips20n |
-| tia_pm: TIA at 0, 0.3 and 1.8 uA of DC light | at least 45 deg | 46.2 deg | ff_cold | stability |
-| loop1_pm, loop2_pm: replica-bias loops | at least 45 deg | 57.1 and 55.9 deg | ss_cold | stability |
-| ber_model: model BER at 20 nA | at most 1e-10 | not built yet | | model |
-| model_agreement: model against extracted layout | within 4% of a chip | not built yet | | model |
-| errors_10n (stretch): 10 nA with noise | 0 chip errors | 0 at all five corners | | chips10n |
-| errors_2mchip (stretch): 20 nA at 2 Mchip/s | 0 chip errors | 0 at all five corners | | chips2m |
+| Row | Limit | Result (worst corner) | Bench |
+|---|---|---|---|
+| receive_tt: PRBS7 at 200 nA received, tt | 0 chip errors | 0 | chips200n |
+| receive: the same at every corner | 0 chip errors | 0 at all five corners | chips200n |
+| errors_20n: 20 nA with 1 nA rms injected noise | 0 chip errors | 0 at all five corners | chips20n |
+| errors_2u: 2 uA | 0 chip errors | 0 at all five corners | chips2u |
+| pwd_200n: pulse-width distortion at 200 nA | at most 15% of a chip | 12.46% (ss_cold), 9.89% at tt | chips200n |
+| noise: input-referred, 1 kHz to 2 MHz | at most 1 nA rms | 0.828 nA (ff_hot), 0.669 at tt | noise |
+| offset: residual, input-referred, 3 sigma | within 3 nA | 1.32 nA over 30 samples (tt) | offset |
+| supply: bench bias current included | at most 40 uA | 31.8 uA (tt) | chips200n |
+| settle: both loops after power-up, 20 nA | at most 150 us | 173.4 us (ss_cold), missed; 108.3 to 147.1 elsewhere | chips20n |
+| tia_pm: TIA at 0, 0.3 and 1.8 uA of DC light | at least 45 deg | 67.4 deg (ff_cold) | stability |
+| loop1_pm, loop2_pm: replica-bias loops | at least 45 deg | 56.4 and 55.4 deg (ff_cold) | stability |
+| ber_model: model BER at 20 nA | at most 1e-10 | not built yet | model |
+| model_agreement: model against extracted layout | within 4% of a chip | not built yet | model |
+| errors_10n (stretch): 10 nA with noise | 0 chip errors | 0 at all five corners | chips10n |
+| errors_2mchip (stretch): 20 nA at 2 Mchip/s | 0 chip errors | 190 at ss_cold and ss_hot, missed; 0 elsewhere | chips2m |
+| glitches: CHIP pulses shorter than half a chip, 20 nA with noise | 0 | 0 at all five corners | chips20n |
+| supply_step: 20 nA with a 50 mV supply step of 1 us edges | 0 chip errors | 0 at all five corners | supply_step |
+| startup: self-biased nodes after a 1 us and a 1 ms ramp | within 10 mV | 2.96 mV (ss_hot) | startup |
+| settle_200n, settle_2u: as settle, against the controls' own periodic ripple | at most 150 us | no figure at ss_hot and ff_cold (200 nA) and at ss_hot and ff_hot (2 uA), missed; 102.5 to 149.0 us elsewhere | chips200n, chips2u |
+| out_levels: OUT's levels beyond the comparator's trip points, 20 nA | at least 0 mV | 71.5 mV over 30 samples (tt) | out_levels |
 
-The five corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, 0 and 70 C, high R and C) and ff_cold and ff_hot (1.98 V, 0 and 70 C, low R and C). The noise figure is taken at the input of the output stage (gout2 against its set-point), the last linear node, because the stage rests at a rail in the dark and has no gain there.
+The five corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, 0 and 70 C, high R and C) and ff_cold and ff_hot (1.98 V, 0 and 70 C, low R and C). The noise figure is taken at the output of the postamp's second-to-last gain stage (gout2 against setp2), divided by the transimpedance to that node at 500 kHz. Four crossings beyond these corners are in [doc/crossed-corners.md](doc/crossed-corners.md).
 
 ![Start-up of both loops and the received chips at 20 nA, tt](doc/plots/chips20n_tt.png)
 
-What is not met stands in [signoff/pending](signoff/pending), which CI prints.
+What is not met stands in [signoff/pending](signoff/pending), which CI prints. Among it are the settle rows above and the specification's current-starved gain inverters, which four recorded attempts did not bring to the gain and settling that the chain needs (doc/failures).
 
 ## Set-up and use
 
@@ -56,13 +61,13 @@ The project needs ngspice, the SKY130 PDK under $PDK_ROOT and the `signoff` comm
 | Path | Contents |
 |---|---|
 | ip/ | one hand-written SPICE subcircuit per block, with the reason for each size beside the device, and the top level sdl_receiver with its estimated wire loads |
-| benches/ | plain ngspice decks, one per bench of the locked table, and benches/blocks/ for each block's own figures |
-| downlink/ | chip errors, pulse-width distortion and settling (chips), offset referral (offset), the PRBS7 stimulus generator (stimulus) and the datasheet plots (plots) |
+| benches/ | plain ngspice decks, one per bench of the locked table and of our own rows, benches/blocks/ for each block's own figures, and benches/crossed.toml for `make crossed` |
+| downlink/ | chip errors, pulse-width distortion, glitches and settling (chips), offset referral (offset), the PRBS7 stimulus generator (stimulus) and the datasheet plots (plots) |
 | tests/ | pytest tests, generated stimuli in tests/cases/, planted faults in tests/faults/ |
-| doc/ | the datasheet, the design review and short notes on each design failure |
+| doc/ | the datasheet, the design review, the revised plan with its review, the crossed corners and short notes on each design failure |
 
 The files in tests/cases/ are generated by `python3 -m downlink.stimulus` and checked against it by `make stimuli`. The plots in doc/ are generated by `python3 -m downlink.plots` from a chip bench's run folder.
 
 ## Run time
 
-One chain transient, chips200n at tt on the schematic, takes 72 CPU-seconds (`signoff sim signoff/downlink.toml chips200n --corner tt`), within the 3 CPU-minutes that the architecture allows each. The whole sign-off run took 5 min 8 s of wall time and 35 CPU-minutes on 8 cores, and the whole of CI (`.ci/run`) on a fresh clone took 4 min 28 s of wall time, against a target of 30 minutes.
+One chain transient, chips200n at tt on the schematic, took 217 CPU-seconds on this machine (`signoff sim signoff/downlink.toml chips200n --corner tt`, wall time of one core), over the 3 CPU-minutes that the architecture allows each. It is listed in signoff/pending. The whole sign-off run took CI_SIGNOFF of wall time on 8 cores, and the whole of CI (`.ci/run`) on a fresh clone with an empty HOME took CI_WALL, against a target of 30 minutes.

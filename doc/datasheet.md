@@ -30,39 +30,42 @@ The receiver's own figures are in the README. These are each block's figures at 
 
 | Block | Figure | Value at tt | Bench |
 |---|---|---|---|
-| sdl_bias | NB, PB (VDD - PB) | 0.60 V, 1.08 V | tia_op, diffamp_ac |
+| sdl_bias | NB | 0.60 V | tia_op |
 | sdl_tia | supply current | 4.71 uA | tia_op |
 | | rest level below VDD | 0.96 V | tia_op |
-| | transimpedance (low frequency, 500 kHz) | 149.9 kohm, 149.6 kohm | tia_ac |
-| | bandwidth, 100 fF load | 12.6 MHz, no peaking | tia_ac |
-| | rise of OUT at 1.8 uA | 0.32 V | tia_op |
-| | own input noise, 1 kHz to 2 MHz (R_f alone) | 0.53 nA (0.44 nA) | tia_noise |
-| sdl_diffamp | supply current | 4.68 uA | diffamp_ac |
-| | differential gain, bandwidth | 6.91, 2.18 MHz | diffamp_ac |
-| | coupling corner | 4.86 kHz | diffamp_ac |
-| | CMRR, 100 kHz to 1 MHz | 42.9 dB or more | diffamp_ac |
-| | input noise at 500 kHz | 45 nV/rtHz | diffamp_noise |
-| | coupling nodes within 10 mV after power-up | 61 us | diffamp_settle |
+| | R_f, transimpedance (low frequency, 500 kHz) | 269 kohm, 206.4 kohm, 205.8 kohm | tia_op, tia_ac |
+| | bandwidth, 100 fF load | 6.6 MHz, no peaking | tia_ac |
+| | rise of OUT at 1.8 uA | 0.45 V | tia_op |
+| | own input noise, 1 kHz to 2 MHz (R_f alone) | 0.43 nA (0.37 nA) | tia_noise |
+| sdl_diffamp | supply current | 5.23 uA | diffamp_ac |
+| | differential gain, bandwidth | 6.87, 2.12 MHz | diffamp_ac |
+| | coupling corner | 4.83 kHz | diffamp_ac |
+| | CMRR, 100 kHz to 1 MHz | 57.0 dB or more | diffamp_ac |
+| | input noise at 500 kHz | 42.7 nV/rtHz | diffamp_noise |
+| | gates within 10 mV after power-up | 76.8 us | diffamp_settle |
+| | OUT on a 50 mV supply step, peak | 1.2 mV | diffamp_settle |
 | | OUT at rest | 0.607 V | diffamp_ac |
-| sdl_postamp | supply current, dark | 6.66 uA | postamp_gain |
-| | gain from IN to gout2 (linear part), 500 kHz | 38.8 dB | postamp_gain |
-| | LS1 gain, bandwidth | 2.54, 1.77 MHz | postamp_gain |
-| | gain stages G1a to G2b, bandwidth | 5.5 to 8.9 MHz | postamp_gain |
-| | loop 1 crossover, phase margin | 13.6 kHz, 59.6 deg | postamp_loop |
-| | loop 2 crossover, phase margin | 9.9 kHz, 57.8 deg | postamp_loop |
-| | loop 1 high-pass corner at sense1 | 6.7 kHz | postamp_gain |
-| | settling from a discharged E, 10 and 110 mV square waves | 41 to 76 us | postamp_startup |
+| sdl_postamp | supply current, dark | 11.7 uA | postamp_gain |
+| | gain from IN to OUT, 500 kHz | 50.5 dB | postamp_gain |
+| | LS1 gain, bandwidth | 2.58, 1.78 MHz | postamp_gain |
+| | gain stages G1a to G2a and the last stage, bandwidth | 6.8 to 8.9 MHz | postamp_gain |
+| | G2b bandwidth, loaded by the last stage | 1.78 MHz | postamp_gain |
+| | loop 1 crossover, phase margin | 13.4 kHz, 60.0 deg | postamp_loop |
+| | loop 2 crossover, phase margin | 9.8 kHz, 58.0 deg | postamp_loop |
+| | loop 1 high-pass corner at sense1 | 6.9 kHz | postamp_gain |
 | sdl_comparator | supply current, CHIP high (without sdl_bias) | 2.59 uA | comparator_tran |
-| | hysteresis, centre against REF | 29.9 mV, -0.14 mV | comparator_tran |
+| | hysteresis, centre against REF | 29.95 mV, -0.13 mV | comparator_tran |
 | | centre against REF, 30 mismatch samples | 3.31 mV sigma | comparator_tran |
-| | delay from 0.05 V to REF + 50 mV, 30 ns edges, rise and fall | 23.8 ns, 25.1 ns | comparator_tran |
+| | delay from 0.05 V to REF + 50 mV, 30 ns edges, rise and fall | 23.7 ns, 25.2 ns | comparator_tran |
 | | input-referred noise at the trip point | 0.24 mV rms | comparator_noise |
 
-The gain stages of the postamp fall short of the 10 MHz that the receiver architecture asks of each, and LS1 sets much of the chain's bandwidth. The pulse-width row still holds with 6.3% of a chip at its worst corner.
+The hysteresis is 125 times the comparator's own input noise. The noise that the front end brings to the comparator input is larger than the hysteresis in the dark, where the chain runs at its full gain, but it is band-limited by the difference amplifier to about 2 MHz and moves edges rather than adding crossings. The glitch row, with 1 nA rms injected at the input at 20 nA, counts no pulse shorter than half a chip at any corner (chips20n).
 
-At 2 uA the difference amplifier clips, and loop 1 settles with ctl1 near 0.66 V, well inside its range (chips2u at tt, schematic).
+OUT swings from near VSS to about 90 mV above REF. Over 30 mismatch samples at tt the least margin of OUT's levels beyond the comparator's trip points is 71.5 mV (out_levels).
 
-![Start-up of both loops and the received chips at 2 uA, tt](plots/chips2u_tt.png)
+The gain from IN to OUT is 50.5 dB, short of the 60 dB that the receiver architecture asks so that 10 nA limits. The stretch row at 10 nA still reads 0 chip errors at every corner. At 2 Mchip/s CHIP does not follow at ss_cold and ss_hot (190 chip errors, chips2m). G2b, loaded by the last stage, has 1.78 MHz of bandwidth at tt, and we have not yet checked whether that is the cause.
+
+![Start-up of both loops and the received chips at 2 uA, tt (chips2u, sign-off run, schematic)](plots/chips2u_tt.png)
 
 ## What changed from the 155.52 Mb/s receiver
 

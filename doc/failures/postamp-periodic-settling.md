@@ -4,7 +4,7 @@
 
 **Cause.** The mean of IN, the output of the difference amplifier, drifts for a few hundred microseconds after power-up at 200 nA. At ss_hot, in a copy of the chips200n deck with more probes, the mean of IN over 10 us rose by 72 mV from one period to the next at 60 us and still by 25 mV at 140 us. Loop 1 follows that drift, and vr1 moved 8 mV from one period to the next at 140 us, which is 8.7 mV of ctl1 at 0.89 V/V. The drift belongs to the difference amplifier, so the postamp can only make ctl1 move less for the same change of threshold.
 
-**Fix.** vr1 is now set by a 1.2 Mohm resistor to VSS without the diode, and XV1C has 200 kohm of degeneration. The slope is 2.8 to 3.0 V/V at every corner (DC sweep of the control path, schematic). The loop gain rose by the same factor, so the OTA tail fell to 6 nA (five W 1 L 20 devices in series, because narrower devices give no less current, and W 0.42 L 20 stops ngspice at ss with a model parameter error). A 6 nA tail slews E at only 0.6 mV/us, so E returns to a diode-connected copy of XV1C and XV1RC fed with about the current of XV1C. ctl1 then starts within about 30 mV of where it settles.
+**Fix.** Not found yet. Attempt 5 below met every settling figure, but its steep slope multiplied the noise of E's return node against VDD, and with the last stage's feedback through the bias lines removed (see that note) the noise row still read 1.06 nA at ff_hot in the same configuration. The postamp keeps the first chain's control path (0.56 V/V, 42 nA tail) with E on a plain PMOS diode of 2 uA, which meets the noise and supply-step rows, and the settling rows stand open with the figures of the sign-off run: settle 173.4 us at ss_cold, and settle_period_us missing at ss_hot and ff_cold (200 nA) and at ss_hot and ff_hot (2 uA).
 
 ## Attempts
 
@@ -17,23 +17,15 @@ All figures are from the schematic.
 | 3 | 2.9 V/V, 6 nA tail, E on a copy of the control path sunk by 0.47 uA | 82.7 / 129.3 | 152.7 |
 | 4 | as 3 with a 14 nA tail and 7 Mohm in each source of the OTA pair | not run / 149.1 | 170.8 |
 | 5 | as 3 with the copy sunk by 0.44 uA | 82.3 / 109.1 | 117.4 |
+| 6 | 0.56 V/V, 42 nA tail, E on a plain PMOS diode of 2 uA, last stage and comparator on a low-passed PB | 146.0 / no figure | 173.4 (sign-off run) |
+| 7 | as 6 with the difference amplifier's power-up window halved | not run | 173.2 |
 
-In attempts 3 and 4 loop 2 set the figure. While loop 1 came in, gout1 sat off its set-point and loop 2 ran away by 40 to 80 mV of ctl2, then took 70 to 90 us to come back. In attempt 4 the degenerated pair gave a small current for the moderate errors of start-up, and ctl1 took until 115 us. Attempt 5 brings ctl1 closer to its final value at power-up at the slow corners (ebase1 8 mV under the settled ctl1 at ss_cold, 4 mV over at tt, about 30 mV over at the fast corners), so loop 1 settles before loop 2 has run far.
+In attempts 3, 4, 6 and 7 loop 2 set the figure. While loop 1 came in, gout1 sat off its set-point and loop 2 ran away by 40 to 80 mV of ctl2, then took 70 to 90 us to come back. In attempt 4 the degenerated pair gave a small current for the moderate errors of start-up, and ctl1 took until 115 us. Attempt 5 brings ctl1 closer to its final value at power-up at the slow corners (ebase1 8 mV under the settled ctl1 at ss_cold, 4 mV over at tt, about 30 mV over at the fast corners), so loop 1 settles before loop 2 has run far.
 
-With attempt 5 the settling figures are:
-
-| Bench | Corner | Figure | Value (us) |
-|---|---|---|---|
-| chips20n | tt | settle_us | 97.4 |
-| chips20n | ss_cold | settle_us | 117.4 |
-| chips200n | tt | settle_period_us | 82.3 |
-| chips200n | ss_hot | settle_period_us | 109.1 |
-| chips2u | tt | settle_period_us | 73.2 |
-| chips2u | ff_hot | settle_period_us | 134.3 |
+In attempt 6 at ss_cold (chips20n) ctl1 is within 5 mV of its mean from 98 us on, but while sense1 was still 376 mV off at 50 us, after the difference amplifier's power-up window, ctl2 ran from 0.44 to 0.62 V and came back only at 173 us.
 
 ## Open points
 
-- The drift of IN at 200 nA is the difference amplifier's. Once its coupling nodes settle faster, loop 1 can go back to a gentler slope and a larger tail.
-- ebase1 follows ctl1 within about 30 mV over the corners. Its error comes from the sink current, which is set from NB while the current of XV1C is set by vr1 across XV1RV.
-- chips2u at ff_hot reads 134.3 us, the least margin of the six.
-- The steep slope also turns any error of ebase1 against VDD into threshold, which costs a chip in supply_step at ss_cold (see the note on supply steps).
+- The drift of IN at 200 nA is the difference amplifier's. Once its coupling nodes settle faster, loop 1 can take a steeper slope again without the noise of its return node.
+- Loop 2 runs away while loop 1 comes in. Holding loop 2 until loop 1 is near its set-point, or a loop 2 that slews less for large errors, are the next candidates.
+- Every figure here is from the schematic.
