@@ -25,34 +25,34 @@ Plan review
      - high
      - Each loop senses its first gain stage's input (sense1, sense2) and compares its average
        with a replica of that stage (setp1, setp2). Nothing averages OUT.
-     - settle row (chips20n), settle_us of chips200n and chips2u, pwd_200n. Sign-off run: settle 129.6 us at ss_cold, 51.1 us at tt (met). At tt chips200n and chips2u print 389.5 and 389.2 us, because ctl1 follows the pattern's mean by about 7 mV there, which no row binds.
+     - settle row (chips20n), settle_period_us of chips200n and chips2u, pwd_200n. Sign-off run: settle 173.4 us at ss_cold, missed, 126.0 us at tt; the 200 nA and 2 uA figures are missing at two corners each (fault 15 below). Open in signoff/pending.
    * - 2
      - A degenerated OTA cannot give a 10 kHz crossover and slew E in 40 us, and an adaptive
        boost ripples E with the data.
      - high
      - Plain weak-inversion PMOS pairs with about 0.14 uA of tail and no boost, driving 10 pF.
-     - settle row and loop1_pm, loop2_pm at every corner. Sign-off run: loop1_pm 57.1 deg and loop2_pm 55.9 deg at ss_cold, their worst (met). Crossovers 13.6 and 9.9 kHz (postamp_loop, tt).
+     - settle row and loop1_pm, loop2_pm at every corner. Sign-off run: loop1_pm 56.4 deg and loop2_pm 55.4 deg at ff_cold, their worst (met). Crossovers 13.4 and 9.8 kHz (postamp_loop, tt).
    * - 3
      - Holding OUT's average at REF turns 50 mV of REF error into 8.4% of a chip per pulse.
      - high
-     - No loop holds OUT. REF is the threshold of a replica of the last stage, which has no
-       diode, so OUT swings rail to rail and REF errors act only through its sub-nanosecond edges.
-       The distortion is counted per pulse.
-     - pwd_200n at every corner. Sign-off run: 6.31% of a chip at ss_hot, 4.34% at tt (met).
+     - No loop holds OUT. REF is the threshold of a replica of the last limiting stage, and the
+       comparator compares OUT with it. The distortion is counted per pulse.
+     - pwd_200n at every corner. Sign-off run: 12.46% of a chip at ss_cold, 9.89% at tt (met).
    * - 4
      - With R_f of 250 kohm the dark TIA cannot rise 0.52 V for the 1.8 uA tail at the 2 uA
        row, and 32 chips a period are lost.
      - high
-     - R_f is 200 kohm. The kit's pfet_01v8 threshold puts the TIA's rest level 0.96 V below
-       VDD at tt (tia_op), so the dark TIA rises 0.32 V at 1.8 uA with room to spare.
+     - R_f is 270 kohm. The kit's pfet_01v8 threshold puts the TIA's rest level 0.96 V below
+       VDD at tt (tia_op), so the dark TIA rises 0.45 V at 1.8 uA with room to spare (0.51 V
+       against 0.89 V at ss_hot).
      - errors_2u at every corner. Sign-off run: 0 chip errors at all five corners (met).
    * - 5
      - The TIA's margin measured only at rest hides 25 to 37 degrees with DC input, where the
        diode load cuts off.
      - medium
-     - 25 fF of MIM across R_f. tia_pm_deg is the least margin at 0, 0.3 and 1.8 uA of DC input,
+     - 52 fF of MIM across R_f. tia_pm_deg is the least margin at 0, 0.3 and 1.8 uA of DC input,
        from the TIA's two-port return ratio with the real difference amplifier as load.
-     - tia_pm at every corner. Sign-off run: 46.2 deg at ff_cold, its worst (met, with little margin).
+     - tia_pm at every corner. Sign-off run: 67.4 deg at ff_cold, its worst (met).
    * - 6
      - settle_us passed a loop pinned at a rail, whose control voltage never leaves its band.
      - medium
@@ -65,13 +65,14 @@ Plan review
      - medium
      - offset_na refers the DC error of each sensed node and each gain chain's output to the
        input through its own 500 kHz transimpedance, and keeps the largest with its sign.
-     - offset row, 30 fixed-seed mismatch samples at tt. Sign-off run: -2.02 nA (met).
+     - offset row, 30 fixed-seed mismatch samples at tt. Sign-off run: 1.32 nA (met).
    * - 8
      - About 70 chain-length runs would take 212 CPU-minutes against 30 minutes on 8 cores.
      - medium
      - The offset, noise and stability benches start from an operating point. The planted fault
-       aims at the stability bench. One chain transient takes 72 CPU-seconds at tt.
-     - CI wall time, recorded in the README. The sign-off run took 5 min 8 s on 8 cores.
+       aims at the stability bench. One chain transient takes 217 CPU-seconds at tt, over the
+       3 CPU-minutes that the architecture allows (open in signoff/pending).
+     - CI wall time, recorded in the README. CI on a fresh clone took 21 min 4 s on 8 cores.
    * - 9
      - F's resistor loaded a starved stage and made the duty follow the NB/PB mirror imbalance.
      - medium
@@ -82,9 +83,9 @@ Plan review
      - Coupling settling and droop were not budgeted together: a 2 kHz coupling corner settles
        past 150 us, and faster corners eat the eye at 20 nA.
      - medium
-     - Coupling corner 4.9 kHz (diffamp_ac, tt) from a replica-biased active resistor. The
-       coupling nodes settle to 10 mV in 61 us (diffamp_settle, tt). Loop 1's high-pass corner
-       at sense1 is 6.6 kHz, so the two add to 11.5 kHz at tt.
+     - Coupling corner 4.8 kHz (diffamp_ac, tt) from replica-biased active resistors. The
+       gates settle to 10 mV in 77 us (diffamp_settle, tt). Loop 1's high-pass corner at sense1
+       is 6.9 kHz, so the two add to 11.7 kHz at tt.
      - settle; errors_20n with injected noise; ber_model (the model is not built yet). Sign-off run: 0 chip errors at all five corners (met).
 
 Cases from the second reading
@@ -105,14 +106,14 @@ shortest run that shows it.
      - The BER budget leaves out the noise above 2 MHz that the comparator still sees.
      - Holds for the plan. The noise bench now also integrates to 100 MHz (in_noise_wide_na),
        and the model, which is not built yet, must take its sigma from that figure.
-     - noise bench, in_noise_wide_na. At tt it reads 0.950 nA against 0.932 nA in band (noise, tt). The model stays on the pending list.
+     - noise bench, in_noise_wide_na. At tt it reads 0.675 nA against 0.669 nA in band (sign-off run). The model stays on the pending list.
    * - 2
      - The last gain stage cannot swing rail to rail, and no row covers REF or comparator
        mismatch.
-     - The last stage was built without the diode, and OUT edges are under 1 ns
-       (postamp first-cut bench, tt). A check of OUT's high and low levels against REF plus the
-       comparator's offset and hysteresis under mismatch is not built yet.
-     - Still open, on the pending list (out_levels).
+     - The postamp now ends at a limiting stage with a diode, and OUT swings from near VSS to
+       about 90 mV above REF. out_levels checks OUT's levels against the comparator's trip points
+       in each of 30 mismatch samples.
+     - out_levels row. Sign-off run: least margin 71.5 mV over 30 samples at tt (met).
    * - 3
      - The BER model takes its offset from a corner run without mismatch, and a negative offset
        improves the prediction.
