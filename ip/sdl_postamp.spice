@@ -24,7 +24,7 @@ XL1PC cm1 PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=6 ad=2.32 as=2.32 pd=16.58 ps
 * reference, so the threshold falls with ctl1 and E sees only a gate. The slope is 0.56 V/V.
 * A steeper slope holds ctl1 in a narrower band while the pattern moves the mean of IN, but
 * it multiplies every disturbance of ctl1 against VDD as well, the noise of E's return among
-* them, and at 2.9 V/V the noise row read 1.0 to 3.3 nA.
+* them, and at 2.9 V/V the noise row read 1.06 nA at ff_hot.
 XV1RC VDD source1 VSS sky130_fd_pr__res_high_po w=0.35 l=851 ; 850 kohm degeneration, sets the 0.56 V/V slope
 XV1C vr1 ctl1 source1 VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; control device, fades out above 0.95 V of ctl1
 XV1P vr1 PB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 64 nA keeps vr1 defined when XV1C is off, small for a low floor
