@@ -7,6 +7,6 @@ chips10n: Manchester PRBS7 at 10 nA pp with 1 nA rms input noise, 1 Mchip/s
 * Devices are silent in a transient, so the noise row's whole 1 nA rms is injected, seeded.
 Inoise pd_lit 0 dc 0 trrandom(2 250n 0 1n 0)
 
-.tran 1n 405u 0 10n
+.tran 1n 405u 0 20n
 .include $ROOT/benches/chip_run.inc
 .end

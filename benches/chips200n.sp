@@ -4,6 +4,6 @@ chips200n: Manchester PRBS7 at 200 nA pp, 1 Mchip/s
 .include $ROOT/tests/cases/manchester_prbs7_1mchip.spice
 .include $ROOT/benches/chip_bench.inc
 
-.tran 1n 405u 0 10n
+.tran 1n 405u 0 20n
 .include $ROOT/benches/chip_run.inc
 .end

@@ -4,6 +4,6 @@ chips2u: Manchester PRBS7 at 2 uA pp, 1 Mchip/s
 .include $ROOT/tests/cases/manchester_prbs7_1mchip.spice
 .include $ROOT/benches/chip_bench.inc
 
-.tran 1n 405u 0 10n
+.tran 1n 405u 0 20n
 .include $ROOT/benches/chip_run.inc
 .end

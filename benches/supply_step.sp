@@ -8,6 +8,6 @@ supply_step: Manchester PRBS7 at 20 nA pp with 1 nA rms input noise and a 50 mV 
 * Devices are silent in a transient, so the noise row's whole 1 nA rms is injected, seeded.
 Inoise pd_lit 0 dc 0 trrandom(2 250n 0 1n 0)
 
-.tran 1n 405u 0 10n
+.tran 1n 405u 0 20n
 .include $ROOT/benches/chip_run.inc
 .end
