@@ -1,7 +1,9 @@
 CONFIG := signoff/downlink.toml
 PYTHON := python3
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: setup stimuli test receiver bench signoff crossed clean
+.PHONY: setup stimuli test layout receiver bench signoff crossed clean
 
 setup:
 	$(PYTHON) -m pip install -q -e ".[test,plot]"
@@ -17,13 +19,18 @@ stimuli:
 test: setup stimuli
 	$(PYTHON) -m pytest -q
 
-receiver: setup
+layout:
+	mkdir -p build/gds
+	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/sdl_postamp.tcl > magic.log
+	test -s build/gds/sdl_postamp.gds
+
+receiver: setup layout
 	signoff sim $(CONFIG) chips200n --corner tt
 
-bench: setup
+bench: setup layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),tt)
 
-signoff: setup stimuli
+signoff: setup stimuli layout
 	signoff run $(CONFIG)
 
 CROSSED_CORNERS := ss_cold_rc_low,ff_hot_1v62,ff_cold_rc_high,ss_hot_1v98
