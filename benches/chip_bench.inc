@@ -1,4 +1,6 @@
 * Shared by the chip benches: detector, supply, bias source and CHIP load
+* The chip decks take reltol 1e-3. They start from a discharged supply and need no operating
+* point, and against 1e-4 the chain at tt gave the same chips in two thirds of the CPU time.
 
 .include $ROOT/ip/sdl_receiver.spice
 

@@ -1,5 +1,5 @@
 chips10n: Manchester PRBS7 at 10 nA pp with 1 nA rms input noise, 1 Mchip/s
-.option num_threads=1 method=gear reltol=1e-4
+.option num_threads=1 method=gear reltol=1e-3
 .param ipp=10n vstep=0
 .include $ROOT/tests/cases/manchester_prbs7_1mchip.spice
 .include $ROOT/benches/chip_bench.inc

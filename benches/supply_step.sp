@@ -1,5 +1,5 @@
 supply_step: Manchester PRBS7 at 20 nA pp with 1 nA rms input noise and a 50 mV supply step
-.option num_threads=1 method=gear reltol=1e-4
+.option num_threads=1 method=gear reltol=1e-3
 * The step goes toward the middle of the supply range, so it stays within 1.62 to 1.98 V.
 .param ipp=20n vstep={vdd < 1.79 ? 0.05 : -0.05}
 .include $ROOT/tests/cases/manchester_prbs7_1mchip.spice

@@ -67,6 +67,28 @@ The gain from IN to OUT is 50.5 dB, short of the 60 dB that the receiver archite
 
 ![Start-up of both loops and the received chips at 2 uA, tt (chips2u, sign-off run, schematic)](plots/chips2u_tt.png)
 
+## Layout of the postamp
+
+The postamp with both loops is drawn by one Magic script, layout/sdl_postamp.tcl (`make layout` writes build/gds/sdl_postamp.gds), from the kit's device generators. The comparator, difference amplifier, TIAs and bias block are not drawn yet and are simulated as schematics with estimated wire loads.
+
+| Figure | Value | Run |
+|---|---|---|
+| size | 552 x 275 um (0.152 mm2) | GDS from `make layout` |
+| DRC, KLayout deck and Magic | 0 errors | `signoff run signoff/postamp.toml` |
+| LVS against ip/sdl_postamp.spice | match | `signoff run signoff/postamp.toml` |
+| least loop margin, postamp alone, extracted (tt, ss_cold, ff_hot) | 54.4, 53.0, 59.8 deg | postamp_loops |
+| wire load of sense1, n1a, gout1, gout2, OUT, REF | 69, 70, 35, 54, 77, 85 fF | extracted netlist |
+
+The rows run from the bottom: loop 1 capacitors, resistors, NMOS, PMOS and loop 2 capacitors, with a channel of metal3 tracks between each pair of rows. The stages stand in zones in signal order: LS1 with loop 1's control path, G1 with its replica, LS2 with G2 and its replica, the last stage with its replica and the clamp biases, then the two loop OTAs, whose nets are slow. Nets of more than one channel climb on metal4 near their pins.
+
+- Each replica stands beside the stage that it copies, in the same orientation. G1a and its replica alternate unit by unit, with dummies at both ends of each row of units.
+- Each OTA pair is split into two fingers a side in the order A B B A, with dummies at both ends.
+- In every channel the loop filters, the E plates and the control nodes lie above a VSS guard track, away from the stage outputs, and OUT runs between the supply tracks.
+- VSS runs along the bottom edge and VDD along the top. IN, NB and PB leave at the top edge above the first zone, and OUT and REF at the top edge 3 um apart beside the last stage.
+- F of loop 1 is drawn as 0.3 pF, because its wire adds about 0.15 pF to the 0.45 pF that sets its corner.
+
+![Postamp layout (GDS from make layout)](plots/layout_postamp.png)
+
 ## What changed from the 155.52 Mb/s receiver
 
 The architecture is the SML receiver of "Design of an integrated optical receiver in a standard CMOS process" (Sections III-A to III-C), traded here for power. The rate falls by 155 and the supply current by about 400, so every stage moves from strong to weak inversion at a few microamperes, and the supply falls from 3.3 to 1.8 V.
@@ -77,3 +99,4 @@ The architecture is the SML receiver of "Design of an integrated optical receive
 - The replica-bias loops move from MHz to about 10 kHz and sense the first gain stage's input, ahead of any limiting, so that their gain and their settling hold from 20 nA to 2 uA. Each loop capacitor returns to a PMOS diode that follows VDD, so a supply step leaves the control devices' gate-source voltages alone.
 - The gain stages are NMOS inputs with PMOS current sources and NMOS diodes, not the current-starved push-pull inverters of Section III-C. A starved inverter whose starving devices are saturated has no low-frequency gain, and four recorded attempts to give it gain at every corner missed 60 dB or the settling row (see the notes on failures). This stays open.
 - The postamp ends at its last limiting stage. OUT is that stage's output and REF the threshold of its replica, and the comparator alone makes CMOS levels. Its hysteresis (about 30 mV) comes from one steered tail unit.
+- The last stage's low clamp has a bias of its own, and the comparator makes its own PMOS bias from NB. OUT is the highest-gain node, and anything that carried it back into the shared bias lines closed a loop around the whole chain.
