@@ -195,11 +195,15 @@ XG3BP OUT pb_last VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=12 ad=4.64 as=4.64 pd=3
 XG3BN OUT gout2 VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; unit 2
 XG3BD OUT OUT VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit 2
 
-* The last stage and its replica take PB through a 25 kHz low-pass. OUT is the highest-gain
-* node, and the gate-drain capacitance of its sources fed OUT back into PB, which every
-* earlier stage shares, so the chain's gain sagged at 500 kHz and peaked near 30 kHz.
-XPLR PB pb_last VSS sky130_fd_pr__res_high_po w=0.35 l=1077 ; 1 Mohm
-XPLC VDD pb_last sky130_fd_pr__cap_mim_m3_1 w=56 l=56 ; 6.3 pF
+* The last stage and its replica take their gate bias from their own copy of the bias mirror,
+* not from PB. OUT is the highest-gain node, and the gate-drain capacitance of its sources fed
+* OUT back into PB, which every earlier stage shares, so the chain's gain sagged at 500 kHz and
+* peaked near 30 kHz. A 1 Mohm low-pass from PB blocked that too, but at power-up its capacitor
+* fed current back into PB and held it 33 mV above its settled level at 50 us at ss_cold, which
+* starved every stage on PB while the loops came in.
+XPLN pb_last NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; copy of the bias mirror's NMOS, 1 uA
+XPLP pb_last pb_last VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; copy of the bias mirror's PMOS diode
+XPLC VDD pb_last sky130_fd_pr__cap_mim_m3_1 w=56 l=56 ; 6.3 pF, holds pb_last against OUT's edges
 
 * LAST STAGE REPLICA
 * REF is an exact copy of G2c with its input tied to its output. Nothing but the comparator
