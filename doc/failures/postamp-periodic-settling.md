@@ -10,7 +10,7 @@ The periodic rows stay open. In chips200n, settle_period_us reads 140.5 us at ss
 
 ## Attempts
 
-All figures are from the schematic. Rows 8, 9, 11 and 12 were run in a copy of the bench deck with more probes, at ss_cold only.
+All figures are from the schematic. Rows 8, 9, 11 and 12 were run in a copy of the bench deck with more probes, at ss_cold only, and row 13 in such a copy of chips200n and chips2u.
 
 | Attempt | Change | chips200n settle_period_us, tt / ss_hot | chips20n settle_us, ss_cold |
 |---|---|---|---|
@@ -26,6 +26,7 @@ All figures are from the schematic. Rows 8, 9, 11 and 12 were run in a copy of t
 | 10 | as 9 at full current (W 4 and 8 um, 1 uA), kept | no figure / 136.4 | 127.3 |
 | 11 | as 6 with the low-pass from PB at 10 Mohm and 0.63 pF | not run | 139.4 |
 | 12 | as 6 with the low-pass from PB at 3 Mohm and 2.1 pF | not run | 141.5 |
+| 13 | as 10 with the difference amplifier's window node pulled down through a 40 nA limit onto 0.5 pF, so its NMOS switches open over about 25 us | no figure / not run | not run |
 
 In attempts 3, 4, 6 and 7 loop 2 set the figure. While loop 1 came in, gout1 sat off its set-point and loop 2 ran away by 40 to 80 mV of ctl2, then took 70 to 90 us to come back. In attempt 4 the degenerated pair gave a small current for the moderate errors of start-up, and ctl1 took until 115 us. Attempt 5 brings ctl1 closer to its final value at power-up at the slow corners (ebase1 8 mV under the settled ctl1 at ss_cold, 4 mV over at tt, about 30 mV over at the fast corners), so loop 1 settles before loop 2 has run far.
 
@@ -41,7 +42,7 @@ In attempt 10, PB is 8 mV above its settled level at 50 us at ss_cold (probed co
 
 ## Open points
 
-- The drift of IN at 200 nA and 2 uA is the difference amplifier's. In a probed copy of chips200n at tt, IN sat 66 mV above its final mean just after the power-up window in attempt 10 and 30 mV below it in attempt 6. The window closes at a different time in the two runs, so the coupling nodes may be keeping the TIA outputs' instantaneous value when the switches open. That would also explain why the sign of the drift changes from run to run. A window that opens its switches slowly would average the pattern, but we have not tried it.
+- The drift of IN at 200 nA and 2 uA is the difference amplifier's. In a probed copy of chips200n at tt, IN sat 66 mV above its final mean just after the power-up window in attempt 10 and 30 mV below it in attempt 6. The window closes at a different time in the two runs, so the coupling nodes may be keeping the TIA outputs' instantaneous value when the switches open. That would also explain why the sign of the drift changes from run to run. A window that opens its switches slowly should average the pattern. Attempt 13 tried that for the NMOS switches. It cut the change of ctl1 over one period from 151 us to 8.1 mV at tt and 5.0 mV at ff_hot in chips200n, and to 5.9 mV at ss_hot in chips2u, so no figure was printed in any of the three. The PMOS gates were still 36 mV above their settled level when the window began to close (tt, chips200n), so part of the drift is the slow settling of the gate bias itself, which the window does not wait for.
 - Loop 2 still runs away by about 100 mV of ctl2 while loop 1 comes in. A hold has to act on the tail current or on XO2T's gate, since at these errors filt2 wins over any gate placed beside the pair.
 - The comparator takes PB through a low-pass of the same size and feeds current back into PB at power-up in the same way.
 - Every figure here is from the schematic.
