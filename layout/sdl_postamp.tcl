@@ -231,7 +231,6 @@ set zones {
         {
             {XF2A r 501 {sense2 filt2a VSS}} {XF2B r 501 {filt2a filt2b VSS}}
             {XF2C r 501 {filt2b filt2c VSS}} {XF2D r 501 {filt2c filt2 VSS}}
-            {XPLR r 1077 {PB pb_last VSS}}
         } {
             {XG3AN n {8 1} {OUT gout2 VSS VSS}} {XG3AD n {1 1} {OUT OUT VSS VSS}}
             {XG3AC n {0.42 0.5} {VDD vclamp_last OUT VSS}}
@@ -247,11 +246,13 @@ set zones {
             {XK3D n {8.4 0.5} {vclamp_last vclamp_last clampref_last VSS}}
             {XK3GN n {4 1} {clampref_last clampref_last VSS VSS}} {XK3GD n {0.5 1} {clampref_last clampref_last VSS VSS}}
             {XK3GC n {0.42 0.5} {VDD vclamp_last clampref_last VSS}}
+            {XPLN n {4 2} {pb_last NB VSS VSS}}
         } {
             {XG3AP p {16 12} {OUT pb_last VDD VDD}} {XG3BP p {16 12} {OUT pb_last VDD VDD}}
             {XR3AP p {16 12} {REF pb_last VDD VDD}} {XR3BP p {16 12} {REF pb_last VDD VDD}}
             {XKP p {8 16} {vclamp PB VDD VDD}} {XKGP p {8 12} {clampref PB VDD VDD}}
             {XK3P p {8 16} {vclamp_last pb_last VDD VDD}} {XK3GP p {8 12} {clampref_last pb_last VDD VDD}}
+            {XPLP p {8 2} {pb_last pb_last VDD VDD}}
         }
     } {
         {
