@@ -40,12 +40,15 @@ XM11 OUT decide VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.
 XM12 OUT decide VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * LOCAL BIAS
-* The comparator makes its own PMOS bias from NB and leaves PB unused. Its tail follows OUT,
-* and through the tail devices' gate-drain capacitance OUT reached PB, which the postamp's
-* earlier stages share, and closed a loop around the whole chain. A 25 kHz low-pass from PB
-* was enough while OUT rested at VSS in the dark, but not once the last stage's clamp held
-* OUT in its linear range, where the loop margins at 10 kHz fell by 10 deg at ss_cold.
-XBS pb_local NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; copy of the bias block's PB branch, 1 uA
+* The comparator makes its own PMOS bias from NB, behind a low-pass, and leaves PB unused.
+* Its tail follows OUT, and through the tail devices' gate-drain capacitance OUT reached
+* the shared bias lines. From PB it closed a loop around the whole chain, and a 25 kHz
+* low-pass was not enough once the last stage's clamp held OUT in its linear range in the
+* dark (10 deg less loop margin at ss_cold). Taken straight from NB it doubled the ripple
+* of the loop controls at 20 nA, because each loop capacitor returns to a node that NB sets.
+XRNB NB nb_local VSS sky130_fd_pr__res_high_po_0p35 l=1077 ; 1 Mohm
+XCNB nb_local VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=2 ; 2 pF, 80 kHz
+XBS pb_local nb_local VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; copy of the bias block's PB branch, 1 uA
 XBD pb_local pb_local VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; copy of its PB diode, so pb_local sits at PB
 XCPB VDD pb_local sky130_fd_pr__cap_mim_m3_1 w=56 l=56 ; 6.3 pF, holds pb_local against the tail's edges
 
