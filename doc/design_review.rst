@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who saw only the requirements and the
 plan. Each fault below came with a worked failing case, and the plan was fixed before any block
 was sized. A second set of cases, found by reading the plan and the specification, follows in its
-own table. Results name the run that made them. Every figure here is from the schematic, since
-nothing is drawn yet.
+own table. Results name the run that made them. The figures in the tables are from the sign-off
+run on the schematic before the postamp was drawn. Since then the postamp is drawn and the chain
+is signed off with it extracted; where a row's status changed, the table says so, and the README
+holds every present figure.
 
 Plan review
 -----------
@@ -25,7 +27,7 @@ Plan review
      - high
      - Each loop senses its first gain stage's input (sense1, sense2) and compares its average
        with a replica of that stage (setp1, setp2). Nothing averages OUT.
-     - settle row (chips20n), settle_period_us of chips200n and chips2u, pwd_200n. Sign-off run: settle 173.4 us at ss_cold, missed, 126.0 us at tt; the 200 nA and 2 uA figures are missing at two corners each (fault 15 below). Open in signoff/pending.
+     - settle row (chips20n), settle_period_us of chips200n and chips2u, pwd_200n. Sign-off run: settle 173.4 us at ss_cold, missed, 126.0 us at tt; the 200 nA and 2 uA figures are missing at two corners each (fault 15 below). With the last stage on its own bias copy and the postamp extracted, settle is met (137.4 us at ss_hot) and so is settle_2u; settle_200n is open in signoff/pending.
    * - 2
      - A degenerated OTA cannot give a 10 kHz crossover and slew E in 40 us, and an adaptive
        boost ripples E with the data.
@@ -170,7 +172,7 @@ listed with the fix as built and the run that covers it.
        by about 7 mV against a fixed 5 mV band.
      - medium
      - settle_period_us (downlink.chips) measures settling against each control voltage one pattern period later, which the steady ripple does not move. The loops still follow the drift of IN after power-up.
-     - settle_200n and settle_2u, rows of our own. Missed: no figure at ss_hot and ff_cold (200 nA) and ss_hot and ff_hot (2 uA), 102.5 to 149.0 us elsewhere. settle itself reads 173.4 us at ss_cold, missed. All three are open in signoff/pending.
+     - settle_200n and settle_2u, rows of our own. Missed: no figure at ss_hot and ff_cold (200 nA) and ss_hot and ff_hot (2 uA), 102.5 to 149.0 us elsewhere. settle itself reads 173.4 us at ss_cold, missed. With the postamp extracted, settle and settle_2u are met and settle_200n has no figure at ss_hot only; it stays open in signoff/pending.
    * - 16
      - Start-up of the self-biased cells was shown only with the chip benches' 10 us ramp.
      - medium

@@ -12,36 +12,39 @@ sustaindownlink is the optical downlink receiver of an implanted neurostimulator
 
 ## Results
 
-Every figure below is from the schematic (nothing is drawn yet) and comes from one `signoff run signoff/downlink.toml` on this machine, which writes every row at every corner to build/signoff/downlink/spec/table.md. The last five rows are the project's own, from the design review.
+Every receiver figure below comes from one `signoff run signoff/downlink.toml` on this machine, with the postamp extracted from its layout (Magic, capacitance only) and the TIAs, difference amplifier, comparator and bias block as schematics with estimated wire loads. The run writes every row at every corner to build/signoff/downlink/spec/table.md. The drawn postamp's own rows come from `signoff run signoff/postamp.toml`. The last rows are the project's own, from the design review.
 
-| Row | Limit | Result (worst corner) | Bench |
-|---|---|---|---|
-| receive_tt: PRBS7 at 200 nA received, tt | 0 chip errors | 0 | chips200n |
-| receive: the same at every corner | 0 chip errors | 0 at all five corners | chips200n |
-| errors_20n: 20 nA with 1 nA rms injected noise | 0 chip errors | 0 at all five corners | chips20n |
-| errors_2u: 2 uA | 0 chip errors | 0 at all five corners | chips2u |
-| pwd_200n: pulse-width distortion at 200 nA | at most 15% of a chip | 12.46% (ss_cold), 9.89% at tt | chips200n |
-| noise: input-referred, 1 kHz to 2 MHz | at most 1 nA rms | 0.828 nA (ff_hot), 0.669 at tt | noise |
-| offset: residual, input-referred, 3 sigma | within 3 nA | 1.32 nA over 30 samples (tt) | offset |
-| supply: bench bias current included | at most 40 uA | 31.8 uA (tt) | chips200n |
-| settle: both loops after power-up, 20 nA | at most 150 us | 173.4 us (ss_cold), missed; 108.3 to 147.1 elsewhere | chips20n |
-| tia_pm: TIA at 0, 0.3 and 1.8 uA of DC light | at least 45 deg | 67.4 deg (ff_cold) | stability |
-| loop1_pm, loop2_pm: replica-bias loops | at least 45 deg | 56.4 and 55.4 deg (ff_cold) | stability |
-| ber_model: model BER at 20 nA | at most 1e-10 | not built yet | model |
-| model_agreement: model against extracted layout | within 4% of a chip | not built yet | model |
-| errors_10n (stretch): 10 nA with noise | 0 chip errors | 0 at all five corners | chips10n |
-| errors_2mchip (stretch): 20 nA at 2 Mchip/s | 0 chip errors | 190 at ss_cold and ss_hot, missed; 0 elsewhere | chips2m |
-| glitches: CHIP pulses shorter than half a chip, 20 nA with noise | 0 | 0 at all five corners | chips20n |
-| supply_step: 20 nA with a 50 mV supply step of 1 us edges | 0 chip errors | 0 at all five corners | supply_step |
-| startup: self-biased nodes after a 1 us and a 1 ms ramp | within 10 mV | 2.96 mV (ss_hot) | startup |
-| settle_200n, settle_2u: as settle, against the controls' own periodic ripple | at most 150 us | no figure at ss_hot and ff_cold (200 nA) and at ss_hot and ff_hot (2 uA), missed; 102.5 to 149.0 us elsewhere | chips200n, chips2u |
-| out_levels: OUT's levels beyond the comparator's trip points, 20 nA | at least 0 mV | 71.5 mV over 30 samples (tt) | out_levels |
+| Row | Limit | Result (worst corner) | Netlist | Bench |
+|---|---|---|---|---|
+| receive_tt: PRBS7 at 200 nA received, tt | 0 chip errors | 0 | postamp extracted | chips200n |
+| receive: the same at every corner | 0 chip errors | 0 at all five corners | postamp extracted | chips200n |
+| errors_20n: 20 nA with 1 nA rms injected noise | 0 chip errors | 0 at all five corners | postamp extracted | chips20n |
+| errors_2u: 2 uA | 0 chip errors | 0 at all five corners | postamp extracted | chips2u |
+| pwd_200n: pulse-width distortion at 200 nA | at most 15% of a chip | 8.03% (ff_cold), 4.83% at tt | postamp extracted | chips200n |
+| noise: input-referred, 1 kHz to 2 MHz | at most 1 nA rms | 0.816 nA (ff_hot), 0.699 at tt | postamp extracted | noise |
+| offset: residual, input-referred, 3 sigma | within 3 nA | 1.25 nA over 30 samples (tt) | postamp extracted | offset |
+| supply: bench bias current included | at most 40 uA | 34.8 uA (tt) | postamp extracted | chips200n |
+| settle: both loops after power-up, 20 nA | at most 150 us | 137.4 us (ss_hot), 91.6 to 129.1 elsewhere | postamp extracted | chips20n |
+| tia_pm: TIA at 0, 0.3 and 1.8 uA of DC light | at least 45 deg | 67.3 deg (ff_cold) | postamp extracted | stability |
+| loop1_pm, loop2_pm: replica-bias loops | at least 45 deg | 54.7 deg (ss_cold) and 54.0 deg (ff_cold) | postamp extracted | stability |
+| postamp_loop_pm: both loops, postamp alone | at least 45 deg | 54.5 deg (ss_cold) | postamp extracted | postamp_loops |
+| DRC (KLayout deck and Magic) and LVS of the postamp | clean, match | clean, match | layout | signoff/postamp.toml |
+| ber_model: model BER at 20 nA | at most 1e-10 | not built yet | | model |
+| model_agreement: model against extracted layout | within 4% of a chip | not built yet | | model |
+| errors_10n (stretch): 10 nA with noise | 0 chip errors | 0 at all five corners | postamp extracted | chips10n |
+| errors_2mchip (stretch): 20 nA at 2 Mchip/s | 0 chip errors | 190 at every corner, missed | postamp extracted | chips2m |
+| glitches: CHIP pulses shorter than half a chip, 20 nA with noise | 0 | 0 at all five corners | postamp extracted | chips20n |
+| supply_step: 20 nA with a 50 mV supply step of 1 us edges | 0 chip errors | 0 at all five corners | postamp extracted | supply_step |
+| startup: self-biased nodes after a 1 us and a 1 ms ramp | within 10 mV | 2.95 mV (ss_hot) | postamp extracted | startup |
+| settle_2u: as settle at 2 uA, against the controls' own periodic ripple | at most 150 us | 139.1 us (ff_hot) | postamp extracted | chips2u |
+| settle_200n: the same at 200 nA | at most 150 us | no figure at ss_hot, missed; 92.1 to 146.6 us elsewhere | postamp extracted | chips200n |
+| out_levels: OUT's levels beyond the comparator's trip points, 20 nA | at least 0 mV | 62.8 mV over 30 samples (tt) | postamp extracted | out_levels |
 
-The five corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, 0 and 70 C, high R and C) and ff_cold and ff_hot (1.98 V, 0 and 70 C, low R and C). The noise figure is taken at the output of the postamp's second-to-last gain stage (gout2 against setp2), divided by the transimpedance to that node at 500 kHz. Four crossings beyond these corners are in [doc/crossed-corners.md](doc/crossed-corners.md).
+The five corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, 0 and 70 C, high R and C) and ff_cold and ff_hot (1.98 V, 0 and 70 C, low R and C). The noise figure is taken at the output of the postamp's second-to-last gain stage (gout2 against setp2), divided by the transimpedance to that node at 500 kHz. Four crossings beyond these corners are in [doc/crossed-corners.md](doc/crossed-corners.md). The postamp's layout is in the [datasheet](doc/datasheet.md).
 
-![Start-up of both loops and the received chips at 20 nA, tt](doc/plots/chips20n_tt.png)
+![Start-up of both loops and the received chips at 20 nA, tt (chips20n, sign-off run, postamp extracted)](doc/plots/chips20n_tt.png)
 
-What is not met stands in [signoff/pending](signoff/pending), which CI prints. Among it are the settle rows above and the specification's current-starved gain inverters, which four recorded attempts did not bring to the gain and settling that the chain needs (doc/failures).
+What is not met stands in [signoff/pending](signoff/pending), which CI prints. Among it are the settle_200n row above and the specification's current-starved gain inverters, which four recorded attempts did not bring to the gain and settling that the chain needs (doc/failures).
 
 ## Set-up and use
 
@@ -71,4 +74,4 @@ The files in tests/cases/ are generated by `python3 -m downlink.stimulus` and ch
 
 ## Run time
 
-One chain transient, chips200n at tt on the schematic, took 157 CPU-seconds on this machine (`signoff sim signoff/downlink.toml chips200n --corner tt`, user time of its one core), within the 3 CPU-minutes that the architecture allows each. The chip benches at 1 Mchip/s take a largest time step of 20 ns, and the same run with 10 ns took 217 s. Inside CI the sign-off run spent 1233 s of wall time on its spec checks and 12 s on the planted fault, on 8 cores, and the whole of CI (`.ci/run`) on a fresh clone with an empty HOME took 21 min 4 s and 154 CPU-minutes, against a target of 30 minutes.
+One chain transient, chips200n at tt with the postamp extracted, took 136 CPU-seconds on this machine with nothing else running (`signoff sim signoff/downlink.toml chips200n --corner tt`, user time of its one core), within the 3 CPU-minutes that the architecture allows each. The chip decks take a largest time step of 20 ns and reltol 1e-3; with 10 ns and reltol 1e-4, the same run on the schematic before the postamp was drawn took 217 s. The last full `signoff run signoff/downlink.toml` spent 1112 s of wall time on its spec checks and 27 s on the planted fault, on 8 cores.

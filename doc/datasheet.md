@@ -26,7 +26,7 @@ The receiver turns the photocurrents of a two-grid SML detector into Manchester 
 
 ## Blocks
 
-The receiver's own figures are in the README. These are each block's figures at tt from its block bench (schematic, `signoff sim signoff/downlink.toml BENCH --corner tt`), with the block loaded as stated in the bench.
+The receiver's own figures are in the README. These are each block's figures at tt from its block bench (`signoff sim signoff/downlink.toml BENCH --corner tt`), with the block loaded as stated in the bench. The postamp's figures are from its extracted layout, the others from the schematics.
 
 | Block | Figure | Value at tt | Bench |
 |---|---|---|---|
@@ -45,15 +45,15 @@ The receiver's own figures are in the README. These are each block's figures at 
 | | gates within 10 mV after power-up | 76.8 us | diffamp_settle |
 | | OUT on a 50 mV supply step, peak | 1.2 mV | diffamp_settle |
 | | OUT at rest | 0.607 V | diffamp_ac |
-| sdl_postamp | supply current, dark | 11.7 uA | postamp_gain |
-| | gain from IN to OUT, 500 kHz | 50.5 dB | postamp_gain |
-| | LS1 gain, bandwidth | 2.58, 1.78 MHz | postamp_gain |
-| | gain stages G1a to G2a and the last stage, bandwidth | 6.8 to 8.9 MHz | postamp_gain |
-| | G2b bandwidth, loaded by the last stage | 1.78 MHz | postamp_gain |
-| | loop 1 crossover, phase margin | 13.4 kHz, 60.0 deg | postamp_loop |
-| | loop 2 crossover, phase margin | 9.8 kHz, 58.0 deg | postamp_loop |
-| | loop 1 high-pass corner at sense1 | 6.9 kHz | postamp_gain |
-| sdl_comparator | supply current, CHIP high (without sdl_bias) | 2.59 uA | comparator_tran |
+| sdl_postamp | supply current, dark | 13.1 uA | postamp_gain |
+| | gain from IN to OUT, 500 kHz | 49.0 dB | postamp_gain |
+| | LS1 gain, bandwidth | 2.46, 1.22 MHz | postamp_gain |
+| | gain stages G1a to G2a and the last stage, bandwidth | 4.0 to 5.8 MHz | postamp_gain |
+| | G2b bandwidth, loaded by the last stage | 2.25 MHz | postamp_gain |
+| | loop 1 crossover, phase margin | 12.5 kHz, 56.4 deg | postamp_loop |
+| | loop 2 crossover, phase margin | 9.0 kHz, 55.9 deg | postamp_loop |
+| | loop 1 high-pass corner at sense1 | 6.2 kHz | postamp_gain |
+| sdl_comparator | supply current, CHIP high, with its own PMOS bias (without sdl_bias) | 3.60 uA | comparator_tran |
 | | hysteresis, centre against REF | 29.95 mV, -0.13 mV | comparator_tran |
 | | centre against REF, 30 mismatch samples | 3.31 mV sigma | comparator_tran |
 | | delay from 0.05 V to REF + 50 mV, 30 ns edges, rise and fall | 23.7 ns, 25.2 ns | comparator_tran |
@@ -61,11 +61,11 @@ The receiver's own figures are in the README. These are each block's figures at 
 
 The hysteresis is 125 times the comparator's own input noise. The noise that the front end brings to the comparator input is larger than the hysteresis in the dark, where the chain runs at its full gain, but it is band-limited by the difference amplifier to about 2 MHz and moves edges rather than adding crossings. The glitch row, with 1 nA rms injected at the input at 20 nA, counts no pulse shorter than half a chip at any corner (chips20n).
 
-OUT swings from near VSS to about 90 mV above REF. Over 30 mismatch samples at tt the least margin of OUT's levels beyond the comparator's trip points is 71.5 mV (out_levels).
+OUT swings from its clamp, about 130 mV under REF, to about 90 mV above REF. Over 30 mismatch samples at tt the least margin of OUT's levels beyond the comparator's trip points is 62.8 mV (out_levels, postamp extracted).
 
-The gain from IN to OUT is 50.5 dB, short of the 60 dB that the receiver architecture asks so that 10 nA limits. The stretch row at 10 nA still reads 0 chip errors at every corner. At 2 Mchip/s CHIP does not follow at ss_cold and ss_hot (190 chip errors, chips2m). G2b, loaded by the last stage, has 1.78 MHz of bandwidth at tt, and we have not yet checked whether that is the cause.
+The gain from IN to OUT is 49.0 dB with the postamp extracted, short of the 60 dB that the receiver architecture asks so that 10 nA limits. The stretch row at 10 nA still reads 0 chip errors at every corner. At 2 Mchip/s CHIP does not follow at any corner with the postamp extracted (190 chip errors, chips2m); the drawn wire roughly halves the bandwidth of every gain stage, and we have not yet checked which stage sets the limit.
 
-![Start-up of both loops and the received chips at 2 uA, tt (chips2u, sign-off run, schematic)](plots/chips2u_tt.png)
+![Start-up of both loops and the received chips at 2 uA, tt (chips2u, sign-off run, postamp extracted)](plots/chips2u_tt.png)
 
 ## Layout of the postamp
 
@@ -73,11 +73,11 @@ The postamp with both loops is drawn by one Magic script, layout/sdl_postamp.tcl
 
 | Figure | Value | Run |
 |---|---|---|
-| size | 552 x 275 um (0.152 mm2) | GDS from `make layout` |
+| size | 556 x 275 um (0.153 mm2) | GDS from `make layout` |
 | DRC, KLayout deck and Magic | 0 errors | `signoff run signoff/postamp.toml` |
 | LVS against ip/sdl_postamp.spice | match | `signoff run signoff/postamp.toml` |
-| least loop margin, postamp alone, extracted (tt, ss_cold, ff_hot) | 54.4, 53.0, 59.8 deg | postamp_loops |
-| wire load of sense1, n1a, gout1, gout2, OUT, REF | 69, 70, 35, 54, 77, 85 fF | extracted netlist |
+| least loop margin, postamp alone, extracted (tt, ss_cold, ff_hot) | 55.8, 54.5, 60.4 deg | postamp_loops |
+| wire load of sense1, n1a, gout1, gout2, OUT, REF | 69, 70, 35, 54, 77, 86 fF | extracted netlist (`signoff extract signoff/postamp.toml`) |
 
 The rows run from the bottom: loop 1 capacitors, resistors, NMOS, PMOS and loop 2 capacitors, with a channel of metal3 tracks between each pair of rows. The stages stand in zones in signal order: LS1 with loop 1's control path, G1 with its replica, LS2 with G2 and its replica, the last stage with its replica and the clamp biases, then the two loop OTAs, whose nets are slow. Nets of more than one channel climb on metal4 near their pins.
 

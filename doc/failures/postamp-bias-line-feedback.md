@@ -12,7 +12,7 @@ PB sets the LS1 loads, so a few millivolts on PB move sense1 as much as the sign
 
 **Fix.** The last stage and its replica have no low clamp. They and the comparator take PB through their own low-pass (1 Mohm of res_high_po and 6.3 pF of MIM, 25 kHz). With these the noise row reads 0.50 to 0.77 nA over the five corners and the transimpedance to sense1 at 500 kHz is back to 2.9 Mohm at ff_hot (noise and offset benches on the schematic, before the sign-off run).
 
-The last stage and its replica have since left PB altogether and take their gate bias from their own copy of the bias mirror, because the capacitor of their low-pass held PB up at power-up (see Power-up of PB in the note on loop 1 following the drift of IN at 200 nA). OUT's feedback then reaches only that copy, and the noise row reads 0.54 to 0.86 nA over the five corners, worst at ff_hot (noise bench, schematic). The comparator keeps its low-pass.
+The last stage and its replica have since left PB altogether and take their gate bias from their own copy of the bias mirror, because the capacitor of their low-pass held PB up at power-up (see Power-up of PB in the note on loop 1 following the drift of IN at 200 nA). OUT's feedback then reaches only that copy, and the noise row reads 0.54 to 0.86 nA over the five corners, worst at ff_hot (noise bench, schematic). The comparator keeps its low-pass. The last stage now has a low clamp on a clamp bias of its own, and the comparator makes its own PMOS bias from NB behind a low-pass (see the note on the slow rise of OUT).
 
 ## Attempts
 

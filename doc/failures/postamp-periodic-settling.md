@@ -40,9 +40,12 @@ At ss_cold, in chips20n with attempt 6, every stage on PB is starved until about
 
 In attempt 10, PB is 8 mV above its settled level at 50 us at ss_cold (probed copy). In the chips20n run, sense1 is on setp1 by 60 us and ctl2 still overshoots, to 0.593 V at 75 us against 0.618 V at 90 us before, and it is back inside the band at 127 us. In attempt 9, with half-size copies, pb_last sat 20 mV above PB, so the last stage ran at about half its current, and we kept the full copies. A variant with the 1 Mohm low-pass kept behind the copy read the same 127.3 us (chips20n, ss_cold) and 0.863 nA on the noise row at ff_hot, so the resistor was dropped. Attempts 11 and 12 keep pb_last on PB and cut the current fed back into PB at power-up. In a probed copy of the noise deck at ff_hot they read 0.847 and 0.836 nA, against 0.827 nA for attempt 6 and 0.858 nA for attempt 10, but they leave less margin to 150 us.
 
+## With the postamp drawn
+
+With the postamp extracted, its last stage clamped and the comparator on its own bias (notes on the drawn wire load and on the slow rise of OUT), the sign-off run gave settle 91.6 to 137.4 us over the five corners (worst at ss_hot) and settle_2u 93.8 to 139.1 us, both met. settle_200n still prints no figure at ss_hot, where ctl1 moves 21.9 mV in one pattern period from 151 us, and gives 92.1 to 146.6 us at the other corners.
+
 ## Open points
 
 - The drift of IN at 200 nA and 2 uA is the difference amplifier's. In a probed copy of chips200n at tt, IN sat 66 mV above its final mean just after the power-up window in attempt 10 and 30 mV below it in attempt 6. The window closes at a different time in the two runs, so the coupling nodes may be keeping the TIA outputs' instantaneous value when the switches open. That would also explain why the sign of the drift changes from run to run. A window that opens its switches slowly should average the pattern. Attempt 13 tried that for the NMOS switches. It cut the change of ctl1 over one period from 151 us to 8.1 mV at tt and 5.0 mV at ff_hot in chips200n, and to 5.9 mV at ss_hot in chips2u, so no figure was printed in any of the three. The PMOS gates were still 36 mV above their settled level when the window began to close (tt, chips200n), so part of the drift is the slow settling of the gate bias itself, which the window does not wait for.
 - Loop 2 still runs away by about 100 mV of ctl2 while loop 1 comes in. A hold has to act on the tail current or on XO2T's gate, since at these errors filt2 wins over any gate placed beside the pair.
-- The comparator takes PB through a low-pass of the same size and feeds current back into PB at power-up in the same way.
-- Every figure here is from the schematic.
+- Every figure before the section on the drawn postamp is from the schematic.
