@@ -147,7 +147,7 @@ listed with the fix as built and the run that covers it.
      - Two minimum inverters inside the postamp drove OUT rail to rail, so the decision was an
        inverter threshold with neither hysteresis nor a replica, and CHIP could chatter unseen.
      - high
-     - The output stage and its inverters are gone. OUT is the output of a last class-A limiting stage (G2c) and REF a separate replica of it. The comparator (PMOS pair into an NMOS mirror, one steered tail unit of hysteresis, about 30 mV) alone makes CMOS levels. Its 0.24 mV rms of own input noise is sized against in comparator_noise.
+     - The output stage and its inverters are gone. OUT is the output of a last class-A limiting stage (G2c), with a low clamp on a clamp bias of its own since the postamp was drawn, and REF a separate replica of it. The comparator (PMOS pair into an NMOS mirror, one steered tail unit of hysteresis, about 30 mV) alone makes CMOS levels. Its 0.24 mV rms of own input noise is sized against in comparator_noise.
      - glitches row (chips20n), 0 at every corner; out_levels, least margin 71.5 mV over 30 samples at tt; pwd_200n 12.46% at ss_cold. Sign-off run, schematic.
    * - 12
      - The gain stages were class-A NMOS stages with PMOS sources, not the specification's

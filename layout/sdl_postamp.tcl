@@ -53,9 +53,13 @@ proc mos_edge {kind} {
     return [expr {$kind eq "p" ? 0.83 : 0.785}]
 }
 
-proc resistor_segments {total} {
+# A resistor is an even snake of segments about 60 um long, whose length is chosen so that the
+# extracted snake equals the schematic's l: Magic reads nx * (l + 0.13) - 4.29 um.
+proc resistor_shape {total} {
     global segment
-    return [expr {max(2, 2 * round($total / (2 * $segment)))}]
+    set nx [expr {max(2, 2 * round($total / (2 * $segment)))}]
+    set l [expr {round((($total + 4.29) / $nx - 0.13) * 100) / 100.0}]
+    return [list $nx $l]
 }
 
 proc outline {kind size} {
@@ -65,8 +69,8 @@ proc outline {kind size} {
             return [list [expr {$l + 1.43}] [expr {$w + 2 * [mos_edge $kind]}]]
         }
         r {
-            set nx [resistor_segments [lindex $size 0]]
-            return [list [expr {2 * (($nx - 1) * 0.415 + 0.74)}] 0]
+            lassign [resistor_shape [lindex $size 0]] nx l
+            return [list [expr {2 * (($nx - 1) * 0.415 + 0.74)}] [expr {$l + 1.13}]]
         }
         c {
             # A MIM plate keeps 1.34 um from the next cap's bottom plate (capm.11).
@@ -99,10 +103,7 @@ proc place {entry x y direction} {
                 [list $bulk [expr {$cx + $l / 2.0 + 0.62}] [expr {$cy + $w / 2.0 + $edge}] m1]]
         }
         r {
-            # Segment length so that the extracted snake equals the schematic's l
-            set total [lindex $size 0]
-            set nx [resistor_segments $total]
-            set l [expr {round((($total + 4.29) / $nx - 0.13) * 100) / 100.0}]
+            lassign [resistor_shape [lindex $size 0]] nx l
             magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name l $l nx $nx snake 1 viagt 100
             lassign $nets first second bulk
             set half_width [expr {($nx - 1) * 0.415 + 0.74}]
@@ -134,13 +135,6 @@ proc place {entry x y direction} {
                 [list $bottom [expr {$x + $w + 1.6}] [expr {$y + 0.4}] m4]]
         }
     }
-}
-
-proc resistor_height {entry} {
-    global segment
-    set total [lindex $entry 2 0]
-    set nx [resistor_segments $total]
-    return [expr {(($total + 4.29) / $nx - 0.13) + 1.13}]
 }
 
 # VIAS
@@ -388,13 +382,6 @@ proc row_nets {row} {
     return $nets
 }
 
-proc entry_height {entry} {
-    if {[lindex $entry 1] eq "r"} {
-        return [resistor_height $entry]
-    }
-    return [lindex [outline [lindex $entry 1] [lindex $entry 2]] 1]
-}
-
 set channel_count [expr {[llength $rows] - 1}]
 set channel_tracks {}
 for {set k 0} {$k < $channel_count} {incr k} {
@@ -439,7 +426,7 @@ foreach row $rows {
         set pins [place $entry $x $y $direction]
         set channel [expr {$direction eq "up" ? $k : $k - 1}]
         lset channel_pins $channel [concat [lindex $channel_pins $channel] $pins]
-        set top [expr {max($top, $y + [entry_height $entry])}]
+        set top [expr {max($top, $y + [lindex [outline [lindex $entry 1] [lindex $entry 2]] 1])}]
         set right [expr {max($right, $x + [lindex [outline [lindex $entry 1] [lindex $entry 2]] 0])}]
     }
     if {$k < $channel_count} {

@@ -61,9 +61,9 @@ The receiver's own figures are in the README. These are each block's figures at 
 
 The hysteresis is 125 times the comparator's own input noise. The noise that the front end brings to the comparator input is larger than the hysteresis in the dark, where the chain runs at its full gain, but it is band-limited by the difference amplifier to about 2 MHz and moves edges rather than adding crossings. The glitch row, with 1 nA rms injected at the input at 20 nA, counts no pulse shorter than half a chip at any corner (chips20n).
 
-OUT swings from its clamp, about 130 mV under REF, to about 90 mV above REF. Over 30 mismatch samples at tt the least margin of OUT's levels beyond the comparator's trip points is 62.8 mV (out_levels, postamp extracted).
+At 20 nA, OUT's lit level lies 85 to 102 mV above REF and its dark level 93 to 181 mV below it over 30 mismatch samples at tt, and the least margin of those levels beyond the comparator's trip points is 62.8 mV (out_levels, sign-off run, postamp extracted). The last stage's clamp is set about 130 mV under its set-point, so OUT no longer falls toward VSS.
 
-The gain from IN to OUT is 49.0 dB with the postamp extracted, short of the 60 dB that the receiver architecture asks so that 10 nA limits. The stretch row at 10 nA still reads 0 chip errors at every corner. At 2 Mchip/s CHIP does not follow at any corner with the postamp extracted (190 chip errors, chips2m); the drawn wire roughly halves the bandwidth of every gain stage, and we have not yet checked which stage sets the limit.
+The gain from IN to OUT is 49.0 dB with the postamp extracted, short of the 60 dB that the receiver architecture asks so that 10 nA limits. The stretch row at 10 nA still reads 0 chip errors at every corner. At 2 Mchip/s CHIP does not follow at any corner with the postamp extracted (190 chip errors, chips2m); the drawn wire roughly halves the bandwidth of every gain stage (postamp_gain at tt, extracted against the schematic: 4.0 to 5.8 MHz against 7.8 to 10.9 MHz for G1a to G1c, G2a and the last stage), and we have not yet checked which stage sets the limit.
 
 ![Start-up of both loops and the received chips at 2 uA, tt (chips2u, sign-off run, postamp extracted)](plots/chips2u_tt.png)
 

@@ -65,3 +65,13 @@ One reviewer who had no part in the plan worked cases through it with the kit's 
 | R4 | low | 195 CPU-seconds a chain transient is already over the 3 CPU-minute cap, and a 1.2 ms start-up run of the whole chain at the same rate would take about 580 CPU-seconds. | The start-up run is in the dark and costs 55 CPU-seconds for both ramps. The chain transients are timed again once the blocks land. |
 
 The reviewer also found these holding: the dark TIA stays linear at 1.8 uA with 270 kohm at ss_hot (0.45 V left across the input device), the push-pull pair keeps the sign at every common mode at ff_hot, and the present beta multiplier reaches the same point with 1 us and 1 ms ramps at tt, ss_cold, ff_cold and ff_hot.
+
+## Revision with the drawn postamp
+
+Drawing the postamp added 35 to 86 fF of wire to its fast nodes and showed three paths from OUT back into the shared bias lines. The changes, as built:
+
+- The last stage (G2c) and its replica have a low clamp, one NMOS follower a unit from VDD with its gate on vclamp_last, so OUT stays about 130 mV under REF instead of falling toward VSS. vclamp_last comes from a copy of the clamp bias (a follower over a half unit of G2c). Without it OUT had to rise about 0.5 V over REF on 0.54 uA, and pwd_200n read 16.2% at tt with the postamp extracted.
+- The last stage, its replica and the clamp bias take their PMOS gate bias from pb_last, a copy of the bias block's PB branch (an NMOS on NB and a PMOS diode, 1 uA, with 6.3 pF to VDD), not from PB. A 1 Mohm low-pass from PB held PB up at power-up and starved every stage on PB while the loops came in.
+- The comparator makes its own PMOS bias the same way, from NB through 1 Mohm and 2 pF, and leaves its PB port unused. With the clamp, OUT rests in its linear range in the dark, and the comparator's tail follows it. Through PB that cost 10 deg of loop margin at ss_cold, and straight from NB it doubled the ripple of ctl1 and ctl2, because both loop capacitors return to nodes that NB sets.
+- F of loop 1 is drawn as 0.3 pF so that with its wire it keeps 0.45 pF.
+- The supply current rises from 31.8 to 34.8 uA at tt.
