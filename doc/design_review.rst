@@ -227,3 +227,28 @@ reported four faults.
      - low
      - The start-up bench runs the receiver in the dark, 55 CPU-seconds for both ramps at tt.
      - One chain transient and the whole of CI are timed in the README.
+
+Review of the drawn postamp's changes
+-------------------------------------
+
+One reviewer who had no part in them read the last stage's clamp, the bias copies of the last
+stage and the comparator, and the revised plan, and worked cases through them (schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by, present result
+   * - V1
+     - In the dark OUT rests 26.6 mV under REF at ff_hot against a falling trip point of
+       -17.3 mV, and the mismatch of G2a to G2c, which loop 2 does not see, spreads that rest
+       by 35 to 43 mV sigma. CHIP rests high without light in up to 6 of 30 samples (ff_hot).
+     - medium
+     - None yet. No row scores the dark.
+     - Open as dark_rest in signoff/pending. The reviewer's other cases held (see the revised
+       plan), and the startup row now covers the new bias nodes.
+

@@ -188,7 +188,9 @@ XB2C VDD ebase2 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 ; 1 pF
 * tripled the noise row at ss_cold. Without a clamp OUT fell toward VSS, and its rise back
 * over REF at 0.54 uA was slower than its fall by enough to widen every low pulse, most with
 * the drawn wire load. A unit holds 9 squares against 7 in G2a and G2b, so with gout2 at
-* setp2 OUT rests under REF in the dark and CHIP stays low without light.
+* setp2 OUT rests under REF in the dark, 100 mV at ss_cold but 27 mV at ff_hot. Loop 2 does not
+* see the mismatch of G2a to G2c, which spreads that rest by about 40 mV sigma, so CHIP can rest
+* high without light in a few samples.
 XG3AP OUT pb_last VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=12 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 0.27 uA unit
 XG3AN OUT gout2 VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; unit input
 XG3AD OUT OUT VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit diode, gain 8

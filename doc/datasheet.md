@@ -61,7 +61,7 @@ The receiver's own figures are in the README. These are each block's figures at 
 
 The hysteresis is 125 times the comparator's own input noise. The noise that the front end brings to the comparator input is larger than the hysteresis in the dark, where the chain runs at its full gain, but it is band-limited by the difference amplifier to about 2 MHz and moves edges rather than adding crossings. The glitch row, with 1 nA rms injected at the input at 20 nA, counts no pulse shorter than half a chip at any corner (chips20n).
 
-At 20 nA, OUT's lit level lies 85 to 102 mV above REF and its dark level 93 to 181 mV below it over 30 mismatch samples at tt, and the least margin of those levels beyond the comparator's trip points is 62.8 mV (out_levels, sign-off run, postamp extracted). The last stage's clamp is set about 130 mV under its set-point, so OUT no longer falls toward VSS.
+At 20 nA, OUT's lit level lies 85 to 102 mV above REF and its dark level 93 to 181 mV below it over 30 mismatch samples at tt, and the least margin of those levels beyond the comparator's trip points is 62.8 mV (out_levels, sign-off run, postamp extracted). The last stage's clamp is set about 130 mV under its set-point, so OUT no longer falls toward VSS. In the dark, though, OUT rests only 27 mV under REF at ff_hot, and with mismatch CHIP rested high without light in up to 6 of 30 samples (ff_hot, schematic, in the review of the drawn postamp's changes). No row scores the dark yet, and the item is open.
 
 The gain from IN to OUT is 49.0 dB with the postamp extracted, short of the 60 dB that the receiver architecture asks so that 10 nA limits. The stretch row at 10 nA still reads 0 chip errors at every corner. At 2 Mchip/s CHIP does not follow at any corner with the postamp extracted (190 chip errors, chips2m); the drawn wire roughly halves the bandwidth of every gain stage (postamp_gain at tt, extracted against the schematic: 4.0 to 5.8 MHz against 7.8 to 10.9 MHz for G1a to G1c, G2a and the last stage), and we have not yet checked which stage sets the limit.
 

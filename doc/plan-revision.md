@@ -70,8 +70,16 @@ The reviewer also found these holding: the dark TIA stays linear at 1.8 uA with 
 
 Drawing the postamp added 35 to 86 fF of wire to its fast nodes and showed three paths from OUT back into the shared bias lines. The changes, as built:
 
-- The last stage (G2c) and its replica have a low clamp, one NMOS follower a unit from VDD with its gate on vclamp_last, so OUT stays about 130 mV under REF instead of falling toward VSS. vclamp_last comes from a copy of the clamp bias (a follower over a half unit of G2c). Without it OUT had to rise about 0.5 V over REF on 0.54 uA, and pwd_200n read 16.2% at tt with the postamp extracted.
+- The last stage (G2c) and its replica have a low clamp, one NMOS follower a unit from VDD with its gate on vclamp_last, so OUT's low level during data stays near 130 mV under the set-point instead of falling toward VSS. vclamp_last comes from a copy of the clamp bias (a follower over a half unit of G2c). Without it OUT had to rise about 0.5 V over REF on 0.54 uA, and pwd_200n read 16.2% at tt with the postamp extracted.
 - The last stage, its replica and the clamp bias take their PMOS gate bias from pb_last, a copy of the bias block's PB branch (an NMOS on NB and a PMOS diode, 1 uA, with 6.3 pF to VDD), not from PB. A 1 Mohm low-pass from PB held PB up at power-up and starved every stage on PB while the loops came in.
 - The comparator makes its own PMOS bias the same way, from NB through 1 Mohm and 2 pF, and leaves its PB port unused. With the clamp, OUT rests in its linear range in the dark, and the comparator's tail follows it. Through PB that cost 10 deg of loop margin at ss_cold, and straight from NB it doubled the ripple of ctl1 and ctl2, because both loop capacitors return to nodes that NB sets.
 - F of loop 1 is drawn as 0.3 pF so that with its wire it keeps 0.45 pF.
 - The supply current rises from 31.8 to 34.8 uA at tt.
+
+One reviewer who had no part in these changes worked cases through them (plain decks and `signoff sim --schematic`, with mismatch where stated). Its one fault:
+
+| # | Severity | Failing case | Change |
+|---|---|---|---|
+| V1 | medium | In the dark OUT rests in its linear range, 100 mV under REF at ss_cold but only 26.6 mV under at ff_hot, against a falling trip point of -17.3 mV there. Loop 2 senses sense2, so the mismatch of G2a, G2b and G2c reaches OUT amplified, with a sigma of 35 to 43 mV over 30 samples. CHIP rests high without light in 1, 1, 4 and 6 of 30 samples at tt, ss_cold, ff_cold and ff_hot. No row scores the dark. | None yet. The item stands open as dark_rest in signoff/pending, and the comment on the last stage says so. |
+
+The reviewer found these holding: pb_last, vclamp_last, clampref_last, the comparator's pb_local and nb_local and OUT reach their operating point within 0.81 mV after 1 us and 1 ms ramps at ss_cold and ff_hot (these nodes now join the startup row); OUT's levels at 20 nA clear the trip points by at least 73.9 mV at ss_cold and 66.2 mV at ff_hot over 30 samples; the offset referred from OUT against REF is at most 1.98 nA at 3 sigma (ff_hot); the supply step costs no chip at ss_cold and ff_hot; the supply is 33.4 to 35.8 uA at those corners; and no node is left undefined by the comparator's unused PB port.
