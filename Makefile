@@ -3,7 +3,7 @@ PYTHON := python3
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: setup stimuli test layout receiver bench signoff crossed clean
+.PHONY: setup stimuli test layout receiver bench signoff plots crossed clean
 
 setup:
 	$(PYTHON) -m pip install -q -e ".[test,plot]"
@@ -32,6 +32,9 @@ bench: setup layout
 
 signoff: setup stimuli layout
 	signoff run $(CONFIG)
+
+plots: setup
+	$(PYTHON) -m downlink.plots datasheet build/signoff/downlink doc/plots
 
 CROSSED_CORNERS := ss_cold_rc_low,ff_hot_1v62,ff_cold_rc_high,ss_hot_1v98
 CROSSED_BENCHES := tia_op tia_ac diffamp_ac diffamp_settle postamp_gain postamp_loop comparator_tran stability noise

@@ -26,5 +26,15 @@ noise v(xdut.xpost.gout2, xdut.xpost.setp2) iin dec 20 1k 100meg
 setplot noise4
 let wide_na = onoise_total / ac1.transimpedance * 1e9
 echo "in_noise_wide_na = $&wide_na"
+
+* SPECTRA FOR THE DATASHEET
+set wr_singlescale
+set wr_vecnames
+setplot noise3
+let density = inoise_spectrum
+wrdata noise_density.dat density
+ac dec 20 1k 100meg
+let transimpedance = mag(v(xdut.xpost.gout2) - v(xdut.xpost.setp2))
+wrdata transfer.dat transimpedance
 .endc
 .end

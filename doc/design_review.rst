@@ -88,7 +88,7 @@ Plan review
      - Coupling corner 4.8 kHz (diffamp_ac, tt) from replica-biased active resistors. The
        gates settle to 10 mV in 77 us (diffamp_settle, tt). Loop 1's high-pass corner at sense1
        is 6.9 kHz, so the two add to 11.7 kHz at tt.
-     - settle; errors_20n with injected noise; ber_model (the model is not built yet). Sign-off run: 0 chip errors at all five corners (met).
+     - settle; errors_20n with injected noise; ber_model. Sign-off run: 0 chip errors at all five corners (met). The model, whose eye carries both high-pass corners and the loops' peaking, reads 10^-25.7 at tt and misses 1e-10 only at the fast corners, where the offset sets it (case 3 of the second reading).
 
 Cases from the second reading
 -----------------------------
@@ -107,8 +107,8 @@ shortest run that shows it.
    * - 1
      - The BER budget leaves out the noise above 2 MHz that the comparator still sees.
      - Holds for the plan. The noise bench now also integrates to 100 MHz (in_noise_wide_na),
-       and the model, which is not built yet, must take its sigma from that figure.
-     - noise bench, in_noise_wide_na. At tt it reads 0.675 nA against 0.669 nA in band (sign-off run). The model stays on the pending list.
+       and the model takes its sigma from that figure.
+     - noise bench, in_noise_wide_na; ber_model. The model's sigma reads 0.70 nA at tt and 0.82 nA at ff_hot (sign-off run, postamp extracted).
    * - 2
      - The last gain stage cannot swing rail to rail, and no row covers REF or comparator
        mismatch.
@@ -119,9 +119,13 @@ shortest run that shows it.
    * - 3
      - The BER model takes its offset from a corner run without mismatch, and a negative offset
        improves the prediction.
-     - Holds for the plan. The model must use the magnitude of the 3 sigma offset from the
-       mismatch run (or the specification's 3 nA), plus the corner's systematic offset.
-     - Not built yet, on the pending list with the model.
+     - Holds for the plan. The model uses the magnitude of the 3 sigma spread of 30 mismatch
+       samples, plus the corner's offset without mismatch and the comparator's farther trip
+       point, each by its magnitude. Its bench can simulate only the corner that it is given,
+       so it takes the samples at every corner.
+     - ber_model; offset_corners, a row of our own on the same samples. Sign-off run: the
+       offset at 3 sigma reads 1.25 nA at tt but 3.55 nA at ff_hot, over 3 nA, and the BER
+       misses at ff_hot and ff_cold (10^-8.64 and 10^-9.95). Both are open in signoff/pending.
    * - 4
      - At 2 uA the clipped lit TIA leaves almost no eye, and a clamp across R_f removes it.
      - The TIA rests 0.96 V below VDD at tt and 1.03 V at ss_cold (tia_op), more than the 0.7 V

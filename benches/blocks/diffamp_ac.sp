@@ -43,6 +43,13 @@ let corner_khz = corner_hz/1e3
 let bandwidth_mhz = bandwidth_hz/1e6
 print diff_gain corner_khz bandwidth_mhz
 
+* RESPONSE FOR THE MODEL
+set wr_singlescale
+set wr_vecnames
+let diff_re = real(v(out))
+let diff_im = imag(v(out))
+wrdata response.dat diff_re diff_im
+
 * COMMON MODE
 * Both sources swing 1 V in phase, against 1 V differential above.
 alter Vlit acmag=1

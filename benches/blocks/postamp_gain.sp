@@ -41,6 +41,7 @@ let a_g2b = mag(v(xpost.gout2)/v(xpost.n2a))
 let a_g2c = mag(v(out)/v(xpost.gout2))
 let a_lin = mag(v(out)/v(in))
 let z_sense1 = mag(v(xpost.sense1)/v(src))
+let a_sense2 = mag(v(xpost.sense2)/v(xpost.gout1))
 meas ac ls1_gain find a_ls1 at=500k
 meas ac g1a_gain find a_g1a at=500k
 meas ac g1b_gain find a_g1b at=500k
@@ -60,6 +61,8 @@ meas ac g2b_bw when a_g2b=0.7071*g2b_gain fall=last
 meas ac g2c_bw when a_g2c=0.7071*g2c_gain fall=last
 meas ac sense1_gain find z_sense1 at=500k
 meas ac loop1_hp when z_sense1=0.7071*sense1_gain rise=1
+meas ac sense2_gain find a_sense2 at=500k
+meas ac loop2_hp when a_sense2=0.7071*sense2_gain rise=1
 let ls1_bw_mhz = ls1_bw/1e6
 let g1a_bw_mhz = g1a_bw/1e6
 let g1b_bw_mhz = g1b_bw/1e6
@@ -69,9 +72,33 @@ let g2a_bw_mhz = g2a_bw/1e6
 let g2b_bw_mhz = g2b_bw/1e6
 let g2c_bw_mhz = g2c_bw/1e6
 let loop1_hp_khz = loop1_hp/1e3
+let loop2_hp_khz = loop2_hp/1e3
 
 let lin_gain_db = db(lin_gain)
+
+* RESPONSE FOR THE MODEL
+set wr_singlescale
+set wr_vecnames
+let post_re = real(v(out)/v(in))
+let post_im = imag(v(out)/v(in))
+let ls1_re = real(v(xpost.sense1)/v(in))
+let ls1_im = imag(v(xpost.sense1)/v(in))
+let g1a_re = real(v(xpost.n1a)/v(xpost.sense1))
+let g1a_im = imag(v(xpost.n1a)/v(xpost.sense1))
+let g1b_re = real(v(xpost.n1b)/v(xpost.n1a))
+let g1b_im = imag(v(xpost.n1b)/v(xpost.n1a))
+let g1c_re = real(v(xpost.gout1)/v(xpost.n1b))
+let g1c_im = imag(v(xpost.gout1)/v(xpost.n1b))
+let ls2_re = real(v(xpost.sense2)/v(xpost.gout1))
+let ls2_im = imag(v(xpost.sense2)/v(xpost.gout1))
+let g2a_re = real(v(xpost.n2a)/v(xpost.sense2))
+let g2a_im = imag(v(xpost.n2a)/v(xpost.sense2))
+let g2b_re = real(v(xpost.gout2)/v(xpost.n2a))
+let g2b_im = imag(v(xpost.gout2)/v(xpost.n2a))
+let g2c_re = real(v(out)/v(xpost.gout2))
+let g2c_im = imag(v(out)/v(xpost.gout2))
+wrdata response.dat post_re post_im ls1_re ls1_im g1a_re g1a_im g1b_re g1b_im g1c_re g1c_im ls2_re ls2_im g2a_re g2a_im g2b_re g2b_im g2c_re g2c_im
 print ls1_gain g1a_gain g1b_gain g1c_gain ls2_gain g2a_gain g2b_gain g2c_gain lin_gain_db
-print ls1_bw_mhz g1a_bw_mhz g1b_bw_mhz g1c_bw_mhz ls2_bw_mhz g2a_bw_mhz g2b_bw_mhz g2c_bw_mhz loop1_hp_khz
+print ls1_bw_mhz g1a_bw_mhz g1b_bw_mhz g1c_bw_mhz ls2_bw_mhz g2a_bw_mhz g2b_bw_mhz g2c_bw_mhz loop1_hp_khz loop2_hp_khz
 .endc
 .end

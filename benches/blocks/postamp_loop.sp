@@ -45,6 +45,11 @@ let loop1_pm_deg = 180 + loop1_phase
 let loop1_fc_khz = loop1_fc/1e3
 let loop1_ce_pf = ce*1e12
 print loop1_pm_deg loop1_fc_khz loop1_ce_pf
+set wr_singlescale
+set wr_vecnames
+let loop_re = real(t)
+let loop_im = imag(t)
+wrdata loop1.dat loop_re loop_im
 
 * loop 2
 alter @iprobe1[acmag] = 0
@@ -63,5 +68,8 @@ let loop2_pm_deg = 180 + loop2_phase
 let loop2_fc_khz = loop2_fc/1e3
 let loop2_ce_pf = ce*1e12
 print loop2_pm_deg loop2_fc_khz loop2_ce_pf
+let loop_re = real(t)
+let loop_im = imag(t)
+wrdata loop2.dat loop_re loop_im
 .endc
 .end

@@ -32,5 +32,12 @@ echo "tia_zt_500k_kohm = $&zt_500k_kohm"
 echo "tia_bw_mhz = $&bw_mhz"
 echo "tia_peaking_db = $&peak"
 echo "tia_phase_500k_deg = $&phase_500k_deg"
+
+* RESPONSE FOR THE MODEL
+set wr_singlescale
+set wr_vecnames
+let tia_re = real(v(out))
+let tia_im = imag(v(out))
+wrdata response.dat tia_re tia_im
 .endc
 .end

@@ -29,8 +29,8 @@ Every receiver figure below comes from one `signoff run signoff/downlink.toml` o
 | loop1_pm, loop2_pm: replica-bias loops | at least 45 deg | 54.7 deg (ss_cold) and 54.0 deg (ff_cold) | postamp extracted | stability |
 | postamp_loop_pm: both loops, postamp alone | at least 45 deg | 54.5 deg (ss_cold) | postamp extracted | postamp_loops |
 | DRC (KLayout deck and Magic) and LVS of the postamp | clean, match | clean, match | layout | signoff/postamp.toml |
-| ber_model: model BER at 20 nA | at most 1e-10 | not built yet | | model |
-| model_agreement: model against extracted layout | within 4% of a chip | not built yet | | model |
+| ber_model: model BER at 20 nA | at most 1e-10 | 10^-8.64 (ff_hot) and 10^-9.95 (ff_cold), missed; 10^-25.7 at tt | model from block benches, postamp extracted | model |
+| model_agreement: model against the transistors, pwd at 200 nA, tt | within 4% of a chip | 4.49% (model 9.31% against 4.83%), missed | model against the chain, postamp extracted | model |
 | errors_10n (stretch): 10 nA with noise | 0 chip errors | 0 at all five corners | postamp extracted | chips10n |
 | errors_2mchip (stretch): 20 nA at 2 Mchip/s | 0 chip errors | 190 at every corner, missed | postamp extracted | chips2m |
 | glitches: CHIP pulses shorter than half a chip, 20 nA with noise | 0 | 0 at all five corners | postamp extracted | chips20n |
@@ -39,12 +39,16 @@ Every receiver figure below comes from one `signoff run signoff/downlink.toml` o
 | settle_2u: as settle at 2 uA, against the controls' own periodic ripple | at most 150 us | 139.1 us (ff_hot) | postamp extracted | chips2u |
 | settle_200n: the same at 200 nA | at most 150 us | no figure at ss_hot, missed; 92.1 to 146.6 us elsewhere | postamp extracted | chips200n |
 | out_levels: OUT's levels beyond the comparator's trip points, 20 nA | at least 0 mV | 62.8 mV over 30 samples (tt) | postamp extracted | out_levels |
+| ber_model_tt: model BER at 20 nA, tt alone | at most 1e-10 | 10^-25.7 | model from block benches, postamp extracted | model |
+| offset_corners: residual offset at 3 sigma, 30 samples at each corner | within 3 nA | 3.55 nA (ff_hot), missed; 1.19 to 2.73 nA elsewhere | postamp extracted | model |
 
 The five corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, 0 and 70 C, high R and C) and ff_cold and ff_hot (1.98 V, 0 and 70 C, low R and C). The noise figure is taken at the output of the postamp's second-to-last gain stage (gout2 against setp2), divided by the transimpedance to that node at 500 kHz. Four crossings beyond these corners are in [doc/crossed-corners.md](doc/crossed-corners.md). The postamp's layout is in the [datasheet](doc/datasheet.md).
 
 ![Start-up of both loops and the received chips at 20 nA, tt (chips20n, sign-off run, postamp extracted)](doc/plots/chips20n_tt.png)
 
-What is not met stands in [signoff/pending](signoff/pending), which CI prints. Among it are the settle_200n row above and the specification's current-starved gain inverters, which four recorded attempts did not bring to the gain and settling that the chain needs (doc/failures).
+The Python model (downlink/model.py) predicts BER and pulse-width distortion from the block benches, which its bench runs at each corner through the same netlists. At 20 nA it predicts a BER of 10^-25.7 at tt but only 10^-8.64 at ff_hot, because there the residual offset under mismatch reaches 3.55 nA at 3 sigma, over the specification's 3 nA. The offset row itself takes its samples at tt alone, where it reads 1.25 nA. The model's pulse-width distortion at 200 nA is 4.49% of a chip from the transistors' at tt, against 4% allowed. The [datasheet](doc/datasheet.md) describes the model.
+
+What is not met stands in [signoff/pending](signoff/pending), which CI prints. Among it are the settle_200n row above, the BER and offset at the fast corners, the model's agreement, and the specification's current-starved gain inverters, which four recorded attempts did not bring to the gain and settling that the chain needs (doc/failures).
 
 ## Set-up and use
 
@@ -66,11 +70,11 @@ The project needs ngspice, Magic, netgen and KLayout, the SKY130 PDK under $PDK_
 | ip/ | one hand-written SPICE subcircuit per block, with the reason for each size beside the device, and the top level sdl_receiver with its estimated wire loads |
 | layout/ | the Magic script that draws the postamp (`make layout`) and the script that renders its GDS for the datasheet |
 | benches/ | plain ngspice decks, one per bench of the locked table and of our own rows, benches/blocks/ for each block's own figures, benches/postamp/ for the drawn postamp alone, and benches/crossed.toml for `make crossed` |
-| downlink/ | chip errors, pulse-width distortion, glitches and settling (chips), offset referral (offset), the PRBS7 stimulus generator (stimulus) and the datasheet plots (plots) |
+| downlink/ | chip errors, pulse-width distortion, glitches and settling (chips), offset referral (offset), the PRBS7 stimulus generator (stimulus), the system model (model) and its bench (model_bench), and the datasheet plots (plots) |
 | tests/ | pytest tests, generated stimuli in tests/cases/, planted faults in tests/faults/ |
 | doc/ | the datasheet, the design review, the revised plan with its review, the crossed corners and short notes on each design failure |
 
-The files in tests/cases/ are generated by `python3 -m downlink.stimulus` and checked against it by `make stimuli`. The plots in doc/ are generated by `python3 -m downlink.plots` from a chip bench's run folder, and the layout plot by `$PYTHON_EXE layout/plot.py build/gds/sdl_postamp.gds doc/plots/layout_postamp.png --width 900` with the KLayout module. The GDS itself is never committed: `make layout` builds it, and CI builds it before sign-off.
+The files in tests/cases/ are generated by `python3 -m downlink.stimulus` and checked against it by `make stimuli`. The plots in doc/ are generated by `make plots` (`python3 -m downlink.plots datasheet`) from the folders of a whole sign-off run, and the layout plot by `$PYTHON_EXE layout/plot.py build/gds/sdl_postamp.gds doc/plots/layout_postamp.png --width 900` with the KLayout module. The GDS itself is never committed: `make layout` builds it, and CI builds it before sign-off.
 
 ## Run time
 
