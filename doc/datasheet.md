@@ -26,7 +26,7 @@ The receiver turns the photocurrents of a two-grid SML detector into Manchester 
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/downlink.toml` on this machine, with the postamp extracted from its layout (Magic, capacitance only) and the TIAs, difference amplifier, comparator and bias block as schematics with estimated wire loads. The model rows come from the model bench of the same run, whose block benches use the same netlists. The drawn postamp's own rows come from `signoff run signoff/postamp.toml`. The last rows are our own, from the design review. The table is the README's.
+Every figure below comes from one `signoff run signoff/downlink.toml` on this machine, with the postamp extracted from its layout (Magic, capacitance only) and the TIAs, difference amplifier, comparator and bias block as schematics with estimated wire loads. The model rows come from the model bench of the same run, whose block benches use the same netlists. The drawn postamp's own rows come from `signoff run signoff/postamp.toml`. The last rows are our own, from the design review and the model. The table is the README's.
 
 | Row | Limit | Result (worst corner) | Netlist | Bench |
 |---|---|---|---|---|
