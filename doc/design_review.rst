@@ -88,7 +88,7 @@ Plan review
      - Coupling corner 4.8 kHz (diffamp_ac, tt) from replica-biased active resistors. The
        gates settle to 10 mV in 77 us (diffamp_settle, tt). Loop 1's high-pass corner at sense1
        is 6.9 kHz, so the two add to 11.7 kHz at tt.
-     - settle; errors_20n with injected noise; ber_model. Sign-off run: 0 chip errors at all five corners (met). The model, whose eye carries both high-pass corners and the loops' peaking, reads 10^-25.7 at tt and misses 1e-10 only at the fast corners, where the offset sets it (case 3 of the second reading).
+     - settle; errors_20n with injected noise; ber_model. Sign-off run: 0 chip errors at all five corners (met). The model, whose eye carries both high-pass corners and the loops' peaking, reads 10^-25.7 at tt and misses 1e-10 only at the fast corners, where the offset sets it (case 3 of the second reading; model bench of the sign-off run, postamp extracted).
 
 Cases from the second reading
 -----------------------------
@@ -123,8 +123,8 @@ shortest run that shows it.
        samples, plus the corner's offset without mismatch and the comparator's farther trip
        point, each by its magnitude. Its bench can simulate only the corner that it is given,
        so it takes the samples at every corner.
-     - ber_model; offset_corners, a row of our own on the same samples. Sign-off run: the
-       offset at 3 sigma reads 1.25 nA at tt but 3.55 nA at ff_hot, over 3 nA, and the BER
+     - ber_model; offset_corners, a row of our own on the same samples. Sign-off run, postamp
+       extracted: the offset at 3 sigma reads 1.25 nA at tt but 3.55 nA at ff_hot, over 3 nA, and the BER
        misses at ff_hot and ff_cold (10^-8.64 and 10^-9.95). Both are open in signoff/pending.
    * - 4
      - At 2 uA the clipped lit TIA leaves almost no eye, and a clamp across R_f removes it.

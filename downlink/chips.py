@@ -108,22 +108,28 @@ class ChipResult:
     latency: float
 
 
-def score_chips(time, chip, vdd, chip_rate, start=SCORE_START, count=SCORED_CHIPS):
-    """Chip errors and pulse-width distortion (in chips) of the CHIP waveform."""
+def score_edges(rx_rising, rx_falling, chip_rate, start=SCORE_START, count=SCORED_CHIPS):
+    """Latency and pulse-width distortion (in chips) of received CHIP edges, and the index
+    of the first scored chip."""
     chip_time = 1.0 / chip_rate
     first = int(np.ceil(start / chip_time - 1e-9))
     window_start, window_stop = first * chip_time, (first + count) * chip_time
-    sent = chip_stream(first + count + 2)
-    tx_rising, tx_falling = transmitted_edges(sent, chip_time)
-    rx_rising, rx_falling = crossings(time, chip, vdd / 2)
+    tx_rising, tx_falling = transmitted_edges(chip_stream(first + count + 2), chip_time)
     delay = latency((rx_rising, rx_falling), (tx_rising, tx_falling), chip_time, window_start)
-    if time[-1] < window_stop + delay:
-        raise MeasurementError(f"waveform ends at {time[-1]:.4g} s, before the last scored pulse "
-                               f"is received at {window_stop + delay:.4g} s")
-    received = sample_chips(time, chip, vdd / 2, chip_time, first, count, delay)
-    errors = int(np.count_nonzero(received != sent[first:first + count]))
     pwd = pulse_width_distortion(rx_rising, rx_falling, tx_rising, tx_falling, delay, chip_time,
                                  window_start, window_stop)
+    return delay, pwd, first
+
+
+def score_chips(time, chip, vdd, chip_rate, start=SCORE_START, count=SCORED_CHIPS):
+    """Chip errors and pulse-width distortion (in chips) of the CHIP waveform."""
+    chip_time = 1.0 / chip_rate
+    delay, pwd, first = score_edges(*crossings(time, chip, vdd / 2), chip_rate, start, count)
+    if time[-1] < (first + count) * chip_time + delay:
+        raise MeasurementError(f"waveform ends at {time[-1]:.4g} s, before the last scored pulse "
+                               f"is received at {(first + count) * chip_time + delay:.4g} s")
+    received = sample_chips(time, chip, vdd / 2, chip_time, first, count, delay)
+    errors = int(np.count_nonzero(received != chip_stream(first + count)[first:]))
     return ChipResult(errors, pwd, delay)
 
 

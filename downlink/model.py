@@ -7,11 +7,11 @@ import numpy as np
 from scipy.special import log_ndtr
 
 from downlink import chips
-from downlink.stimulus import PRBS7_PERIOD, chip_stream, pwl_points
+from downlink.stimulus import chip_stream, pwl_points
 
 CHIP_RATE = 1e6
 CHIP_TIME = 1.0 / CHIP_RATE
-PATTERN_CHIPS = 2 * PRBS7_PERIOD
+PATTERN_CHIPS = chips.PATTERN_CHIPS
 REFERENCE_FREQUENCY = 500e3  # the benches refer noise and offset to the input here
 TAIL_TIME = 1e-6  # the detector's diffusion tail, a first-order low-pass of one chip
 STEP = 2e-9
@@ -88,10 +88,6 @@ class Chain:
 
 def low_pass(s, corner):
     return 1.0 / (1.0 + s / (2 * np.pi * corner))
-
-
-def high_pass(s, corner):
-    return s / (s + 2 * np.pi * corner)
 
 
 def interpolate(frequency, response, at):
@@ -197,31 +193,24 @@ def decide(time, signal, upper, lower):
 class Reception:
     pwd: float  # chips
     latency: float
-    eye: float = math.nan  # worst sampled opening over half the amplitude
+    eye: float = math.nan  # worst sampled opening over half the amplitude, small-signal chain only
 
 
 def score(chain, period, out, upper, lower):
-    """CHIP from OUT over two pattern periods, scored as the chip benches score the transistors."""
+    """OUT over two pattern periods, and CHIP from it scored as the chip benches score the
+    transistors: latency, pulse-width distortion and the first scored chip."""
     time = np.concatenate([period, period + PATTERN_CHIPS * CHIP_TIME])
     out = np.tile(out, 2)
     rising, falling = decide(time, out, upper, lower)
-    rising, falling = rising + chain.rise_delay, falling + chain.fall_delay
-
-    first = int(np.ceil(chips.SCORE_START / CHIP_TIME - 1e-9))
-    start, stop = first * CHIP_TIME, (first + chips.SCORED_CHIPS) * CHIP_TIME
-    sent = chip_stream(first + chips.SCORED_CHIPS + 2)
-    tx_rising, tx_falling = chips.transmitted_edges(sent, CHIP_TIME)
-    delay = chips.latency((rising, falling), (tx_rising, tx_falling), CHIP_TIME, start)
+    delay, pwd, first = chips.score_edges(rising + chain.rise_delay, falling + chain.fall_delay, CHIP_RATE)
     if delay == 0.0:
         raise ModelError("no CHIP edge follows the light")
-    pwd = chips.pulse_width_distortion(rising, falling, tx_rising, tx_falling, delay, CHIP_TIME, start, stop)
-    return Reception(pwd, delay), time, out, first
+    return time, out, Reception(pwd, delay), first
 
 
 def receive(chain, amplitude, cm_sign=1.0):
     """The small-signal chain's eye at the chip centres, after the latency of its own CHIP."""
-    period, out = linear_out(chain, amplitude, cm_sign)
-    reception, time, out, first = score(chain, period, out, *chain.thresholds)
+    time, out, reception, first = score(chain, *linear_out(chain, amplitude, cm_sign), *chain.thresholds)
     decision_delay = (chain.rise_delay + chain.fall_delay) / 2
     centres = (np.arange(first, first + chips.SCORED_CHIPS) + 0.5) * CHIP_TIME + reception.latency - decision_delay
     polarity = 2.0 * chip_stream(first + chips.SCORED_CHIPS)[first:] - 1.0
@@ -231,9 +220,8 @@ def receive(chain, amplitude, cm_sign=1.0):
 
 def distortion(chain, amplitude, sense2_error=0.0, cm_sign=1.0):
     """Pulse-width distortion of CHIP, in chips, with every stage limiting."""
-    period, out = limited_out(chain, amplitude, sense2_error, cm_sign)
-    reception, *_ = score(chain, period, out, chain.trip_up - chain.out_rest, chain.trip_down - chain.out_rest)
-    return reception
+    trips = (chain.trip_up - chain.out_rest, chain.trip_down - chain.out_rest)
+    return score(chain, *limited_out(chain, amplitude, sense2_error, cm_sign), *trips)[2]
 
 
 def worst_eye(chain, amplitude):

@@ -108,11 +108,12 @@ def figures(log, names, source):
 
 STAGES = model.STAGES
 
+# The figures that the model takes from each bench, beside the responses that they write.
 BLOCK_BENCHES = {
-    "tia_ac": ("benches/blocks/tia_ac.sp", ["tia_zt_500k_kohm", "tia_bw_mhz"]),
-    "diffamp_ac": ("benches/blocks/diffamp_ac.sp", ["gain_500k_db", "corner_khz", "bandwidth_mhz", "cmrr_db"]),
-    "postamp_gain": ("benches/blocks/postamp_gain.sp", ["lin_gain", "loop1_hp_khz", "loop2_hp_khz", "out_err_mv"]),
-    "postamp_loop": ("benches/blocks/postamp_loop.sp", ["loop1_fc_khz", "loop1_pm_deg", "loop2_fc_khz", "loop2_pm_deg"]),
+    "tia_ac": ("benches/blocks/tia_ac.sp", []),
+    "diffamp_ac": ("benches/blocks/diffamp_ac.sp", ["cmrr_db"]),
+    "postamp_gain": ("benches/blocks/postamp_gain.sp", ["out_err_mv"]),
+    "postamp_loop": ("benches/blocks/postamp_loop.sp", []),
     "postamp_swing": ("benches/blocks/postamp_swing.sp",
                       [f"{stage}_{side}_mv" for stage in STAGES for side in ("low", "high")]),
     "comparator_tran": ("benches/blocks/comparator_tran.sp",

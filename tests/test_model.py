@@ -8,6 +8,10 @@ from downlink import model, model_bench
 from downlink.model import Chain, ModelError
 
 FREQUENCY = np.logspace(2, 8, 601)
+
+
+def high_pass(s, corner):
+    return s / (s + 2 * np.pi * corner)
 DELAY = 100e-9  # the TIA of a test chain is a pure delay, so that CHIP follows the light
 
 
@@ -17,7 +21,7 @@ def single_pole(gain, corner=None, coupling=None):
     if corner:
         response = response * model.low_pass(s, corner)
     if coupling:
-        response = response * model.high_pass(s, coupling)
+        response = response * high_pass(s, coupling)
     return response
 
 
@@ -86,7 +90,7 @@ def test_transfer_is_the_product_of_the_blocks():
     chain = ideal(tia_bandwidth=3e6, coupling_corner=5e3)
     for frequency in (5e3, 500e3):
         s = 2j * np.pi * frequency
-        expected = 200e3 * 7.0 * 280.0 * model.low_pass(s, 3e6) * model.high_pass(s, 5e3) * np.exp(-s * DELAY)
+        expected = 200e3 * 7.0 * 280.0 * model.low_pass(s, 3e6) * high_pass(s, 5e3) * np.exp(-s * DELAY)
         assert model.transfer(chain, frequency)[0] == pytest.approx(expected, rel=1e-3)
     assert abs(model.transfer(chain, 5e3)[0]) == pytest.approx(200e3 * 7.0 * 280.0 / math.sqrt(2), rel=0.01)
     assert abs(model.transfer(chain, 2e9)[0]) == 0.0

@@ -79,8 +79,6 @@ let lin_gain_db = db(lin_gain)
 * RESPONSE FOR THE MODEL
 set wr_singlescale
 set wr_vecnames
-let post_re = real(v(out)/v(in))
-let post_im = imag(v(out)/v(in))
 let ls1_re = real(v(xpost.sense1)/v(in))
 let ls1_im = imag(v(xpost.sense1)/v(in))
 let g1a_re = real(v(xpost.n1a)/v(xpost.sense1))
@@ -97,7 +95,7 @@ let g2b_re = real(v(xpost.gout2)/v(xpost.n2a))
 let g2b_im = imag(v(xpost.gout2)/v(xpost.n2a))
 let g2c_re = real(v(out)/v(xpost.gout2))
 let g2c_im = imag(v(out)/v(xpost.gout2))
-wrdata response.dat post_re post_im ls1_re ls1_im g1a_re g1a_im g1b_re g1b_im g1c_re g1c_im ls2_re ls2_im g2a_re g2a_im g2b_re g2b_im g2c_re g2c_im
+wrdata response.dat ls1_re ls1_im g1a_re g1a_im g1b_re g1b_im g1c_re g1c_im ls2_re ls2_im g2a_re g2a_im g2b_re g2b_im g2c_re g2c_im
 print ls1_gain g1a_gain g1b_gain g1c_gain ls2_gain g2a_gain g2b_gain g2c_gain lin_gain_db
 print ls1_bw_mhz g1a_bw_mhz g1b_bw_mhz g1c_bw_mhz ls2_bw_mhz g2a_bw_mhz g2b_bw_mhz g2c_bw_mhz loop1_hp_khz loop2_hp_khz
 .endc
