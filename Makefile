@@ -3,7 +3,7 @@ PYTHON := python3
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: setup stimuli test layout receiver bench signoff plots crossed clean
+.PHONY: setup stimuli test layout receiver bench signoff plots crossed datasheet-runs clean
 
 setup:
 	$(PYTHON) -m pip install -q -e ".[test,plot]"
@@ -41,6 +41,11 @@ CROSSED_BENCHES := tia_op tia_ac diffamp_ac diffamp_settle postamp_gain postamp_
 
 crossed: setup
 	signoff sim benches/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --out build/crossed
+
+DATASHEET_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+
+datasheet-runs: setup stimuli layout
+	signoff sim benches/datasheet.toml background_rise background_fall dark --corner $(DATASHEET_CORNERS) --out build/datasheet
 
 clean:
 	rm -rf build spec

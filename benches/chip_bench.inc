@@ -18,6 +18,14 @@ Dgrid_dark 0 pd_dark grid
 .model grid d is=1e-15 cjo=0
 .ic v(tail)=0.5
 
+* BACKGROUND
+* A direct background reaches the lit grid twice, once directly and once through its tail.
+* A deck sets its level at power-up, a drift from power-up, and a change within 10 us at 200 us.
+Iback_lit pd_lit 0 PWL(0 {2 * background} 200u {2 * (background + 200u * drift)}
++ 210u {2 * (background + change + 210u * drift)} 1m {2 * (background + change + 1m * drift)})
+Iback_dark pd_dark 0 PWL(0 {background} 200u {background + 200u * drift}
++ 210u {background + change + 210u * drift} 1m {background + change + 1m * drift})
+
 * SUPPLY AND BIAS
 * The bench current ramps with the supply that feeds it. A deck sets vstep for a supply
 * step of 1 us edges at 200 us, back at 300 us.

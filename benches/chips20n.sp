@@ -1,12 +1,23 @@
 chips20n: Manchester PRBS7 at 20 nA pp with 1 nA rms input noise, 1 Mchip/s
 .option num_threads=1 method=gear reltol=1e-3
-.param ipp=20n vstep=0
+.param ipp=20n vstep=0 background=0 drift=0 change=0
 .include $ROOT/tests/cases/manchester_prbs7_1mchip.spice
 .include $ROOT/benches/chip_bench.inc
 
+* NOISE
 * Devices are silent in a transient, so the noise row's whole 1 nA rms is injected, seeded.
-Inoise pd_lit 0 dc 0 trrandom(2 250n 0 1n 0)
+.include $ROOT/tests/cases/noise_chips20n.spice
+* Saved ahead of chip_run.inc, whose run keeps only the vectors already listed
+.control
+save i(vnoise_lit)
+.endc
 
 .tran 1n 405u 0 20n
 .include $ROOT/benches/chip_run.inc
+
+* INJECTED CURRENT
+.control
+let noise_lit = i(vnoise_lit)
+wrdata noise.dat noise_lit
+.endc
 .end

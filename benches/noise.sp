@@ -5,8 +5,7 @@ noise: input-referred noise in the dark, 1 kHz to 2 MHz
 * Differential test current: drawn from the lit grid only, as the light is.
 Iin 0 pd_lit dc 0 ac 1
 
-* The output stage has no diode and rests at a rail in the dark, where it has no gain, so the
-* noise is taken at its input (gout2 against its set-point), the last linear node of the chain.
+* Noise is taken at the input of the last stage, gout2 against setp2.
 
 .control
 op
@@ -36,5 +35,60 @@ wrdata noise_density.dat density
 ac dec 20 1k 100meg
 let transimpedance = mag(v(xdut.xpost.gout2) - v(xdut.xpost.setp2))
 wrdata transfer.dat transimpedance
+
+* BACKGROUND
+* A direct background b puts 2b on the lit grid and b on the dark grid, and the ambient loops
+* take it up. The grids' own shot noise is not in these figures.
+setplot const
+let backgrounds = vector(3)
+let backgrounds[0] = 0.2e-6
+let backgrounds[1] = 0.5e-6
+let backgrounds[2] = 1e-6
+let background_noise = vector(3)
+let gain = 0
+let ambient_noise = 0
+let index = 0
+while index < 3
+  let lit = 2 * backgrounds[index]
+  let dark = backgrounds[index]
+  alter iph_lit dc = $&lit
+  alter iph_dark dc = $&dark
+  op
+  ac lin 1 500k 500k
+  let const.gain = mag(v(xdut.xpost.gout2) - v(xdut.xpost.setp2))
+  noise v(xdut.xpost.gout2, xdut.xpost.setp2) iin dec 20 1k 2meg 1
+  * Each .noise adds a plot of spectra and then one of totals, after the four above.
+  let totals = 6 + 2 * index
+  setplot noise$&totals
+  let const.background_noise[index] = onoise_total / const.gain * 1e9
+  if index = 0
+    * The ambient loops' own share: every device of both cancellers and their OTAs.
+    let share = 0
+    foreach contribution onoise_total.m.xdut.xtia_lit.xmc.msky130_fd_pr__pfet_01v8 onoise_total.m.xdut.xtia_lit.xoa.msky130_fd_pr__pfet_01v8 onoise_total.m.xdut.xtia_lit.xob.msky130_fd_pr__pfet_01v8 onoise_total.m.xdut.xtia_lit.xopd.msky130_fd_pr__pfet_01v8 onoise_total.m.xdut.xtia_lit.xopu.msky130_fd_pr__pfet_01v8 onoise_total.m.xdut.xtia_lit.xos1.msky130_fd_pr__pfet_01v8 onoise_total.m.xdut.xtia_lit.xos2.msky130_fd_pr__pfet_01v8 onoise_total.m.xdut.xtia_lit.xow.msky130_fd_pr__pfet_01v8 onoise_total.m.xdut.xtia_lit.xof.msky130_fd_pr__pfet_01v8
+      let share = share + $contribution ^ 2
+    end
+    foreach contribution onoise_total.m.xdut.xtia_lit.xod1.msky130_fd_pr__nfet_01v8 onoise_total.m.xdut.xtia_lit.xoe1.msky130_fd_pr__nfet_01v8 onoise_total.m.xdut.xtia_lit.xok1.msky130_fd_pr__nfet_01v8 onoise_total.m.xdut.xtia_lit.xon1.msky130_fd_pr__nfet_01v8 onoise_total.m.xdut.xtia_lit.xod2.msky130_fd_pr__nfet_01v8 onoise_total.m.xdut.xtia_lit.xoe2.msky130_fd_pr__nfet_01v8 onoise_total.m.xdut.xtia_lit.xok2.msky130_fd_pr__nfet_01v8 onoise_total.m.xdut.xtia_lit.xon2.msky130_fd_pr__nfet_01v8
+      let share = share + $contribution ^ 2
+    end
+    let share = share + onoise_total_r.xdut.xtia_lit.xrc.x0.rbody ^ 2 + onoise_total_r.xdut.xtia_lit.xrc.x0.rhead ^ 2
+    foreach contribution onoise_total.m.xdut.xtia_dark.xmc.msky130_fd_pr__pfet_01v8 onoise_total.m.xdut.xtia_dark.xoa.msky130_fd_pr__pfet_01v8 onoise_total.m.xdut.xtia_dark.xob.msky130_fd_pr__pfet_01v8 onoise_total.m.xdut.xtia_dark.xopd.msky130_fd_pr__pfet_01v8 onoise_total.m.xdut.xtia_dark.xopu.msky130_fd_pr__pfet_01v8 onoise_total.m.xdut.xtia_dark.xos1.msky130_fd_pr__pfet_01v8 onoise_total.m.xdut.xtia_dark.xos2.msky130_fd_pr__pfet_01v8 onoise_total.m.xdut.xtia_dark.xow.msky130_fd_pr__pfet_01v8 onoise_total.m.xdut.xtia_dark.xof.msky130_fd_pr__pfet_01v8
+      let share = share + $contribution ^ 2
+    end
+    foreach contribution onoise_total.m.xdut.xtia_dark.xod1.msky130_fd_pr__nfet_01v8 onoise_total.m.xdut.xtia_dark.xoe1.msky130_fd_pr__nfet_01v8 onoise_total.m.xdut.xtia_dark.xok1.msky130_fd_pr__nfet_01v8 onoise_total.m.xdut.xtia_dark.xon1.msky130_fd_pr__nfet_01v8 onoise_total.m.xdut.xtia_dark.xod2.msky130_fd_pr__nfet_01v8 onoise_total.m.xdut.xtia_dark.xoe2.msky130_fd_pr__nfet_01v8 onoise_total.m.xdut.xtia_dark.xok2.msky130_fd_pr__nfet_01v8 onoise_total.m.xdut.xtia_dark.xon2.msky130_fd_pr__nfet_01v8
+      let share = share + $contribution ^ 2
+    end
+    let share = share + onoise_total_r.xdut.xtia_dark.xrc.x0.rbody ^ 2 + onoise_total_r.xdut.xtia_dark.xrc.x0.rhead ^ 2
+    let const.ambient_noise = sqrt(share) / const.gain * 1e9
+  end
+  let index = index + 1
+end
+setplot const
+let bg_0u2 = background_noise[0]
+let bg_0u5 = background_noise[1]
+let bg_1u = background_noise[2]
+echo "in_noise_bg0u2_na = $&bg_0u2"
+echo "in_noise_bg0u5_na = $&bg_0u5"
+echo "in_noise_bg1u_na = $&bg_1u"
+echo "ambient_noise_bg0u2_na = $&ambient_noise"
 .endc
 .end

@@ -1,4 +1,4 @@
-stability: TIA and replica-bias loop phase margins
+stability: TIA, ambient and replica-bias loop phase margins
 .option num_threads=1
 .include $ROOT/benches/dark_bench.inc
 
@@ -10,6 +10,13 @@ Itia_in 0 pd_lit dc 0 ac 0
 Itia_out 0 xdut.lit dc 0 ac 0
 Iloop1 0 xdut.xpost.ctl1 dc 0 ac 0
 Iloop2 0 xdut.xpost.ctl2 dc 0 ac 0
+Iambient 0 xdut.xtia_lit.ambient dc 0 ac 0
+
+* The TIA's margin with DC input is taken with the lit grid's canceller held off, so that R_f
+* carries the DC current as it does within a chip. The ambient loop's margin is taken with it
+* free, after the power-up window and, with HOLD_B pulled low, within it.
+Rpin xdut.xtia_lit.ambient vdd 1
+Rhold xdut.hold_b 0 1e15
 
 .control
 * Loop state lives in the const plot, which every sweep's plot can see.
@@ -17,11 +24,17 @@ setplot const
 let dc_input = vector(3)
 let dc_input[1] = 0.3e-6
 let dc_input[2] = 1.8e-6
-let margins = vector(5)
+let margins = vector(11)
+let crossovers = vector(11)
 let loop_in_range = vector(2)
+let ambient_input = vector(3)
+let ambient_input[0] = 0.5e-6
+let ambient_input[1] = 1e-6
+let ambient_input[2] = 4e-6
+let ambient_in_range = 1
 
 let case = 0
-while case < 5
+while case < 11
   if case < 3
     let current = dc_input[case]
     alter iph_lit dc = $&current
@@ -48,7 +61,8 @@ while case < 5
     let y22 = z11 / det
     let zp12 = -y12 / (y11 * y22 - y12 * y12)
     let t = (y21 - y12) * zp12
-  else
+  end
+  if case > 2 & case < 5
     * A loop pinned at a rail shows only its OTA's output conductance at E, which
     * reads as a healthy integrator, so its margin is left out unless the loop is in range.
     alter iph_lit dc = 0
@@ -73,6 +87,30 @@ while case < 5
       let y = 1 / (v(xdut.xpost.ctl2) - v(xdut.xpost.ebase2))
       alter @iloop2[acmag] = 0
     end
+  end
+  if case > 4
+    * AMBIENT LOOP
+    * Grid current of 0.5, 1 and 4 uA, after the power-up window and then within it. Below
+    * about 0.35 uA R_f carries the whole grid current and the canceller is off.
+    let index = case - 5
+    if index > 2
+      let index = index - 3
+      alter rhold = 1
+    end
+    let current = ambient_input[index]
+    alter rpin = 1e15
+    alter iph_lit dc = $&current
+    op
+    let residual = v(xdut.lit) - v(pd_lit)
+    let gate = v(xdut.xtia_lit.ambient)
+    let in_range = (abs(residual) lt 0.15) & (gate gt 0.1) & (gate lt v(vdd) - 0.1)
+    let const.ambient_in_range = const.ambient_in_range & in_range
+    alter @iambient[acmag] = 1
+    ac dec 40 10 100meg
+    let y = 1 / (v(xdut.xtia_lit.ambient) - v(vdd))
+    alter @iambient[acmag] = 0
+  end
+  if case > 2
     let omega = 2 * pi * real(frequency)
     let top = length(omega) - 1
     let capacitance = imag(y[top]) / omega[top]
@@ -93,8 +131,13 @@ while case < 5
     if magnitude[k - 1] >= 1 & magnitude[k] < 1
       let fraction = ln(magnitude[k - 1]) / (ln(magnitude[k - 1]) - ln(magnitude[k]))
       let crossing = 180 + phase[k - 1] + fraction * (phase[k] - phase[k - 1])
+      * The continuous phase can wrap a whole turn on the way to the crossing.
+      while crossing > 180
+        let crossing = crossing - 360
+      end
       if crossing < margin
         let margin = crossing
+        let const.crossovers[case] = real(frequency[k])
       end
     end
     let k = k + 1
@@ -114,6 +157,27 @@ let tia_0u3 = margins[1]
 let tia_1u8 = margins[2]
 let loop1 = margins[3]
 let loop2 = margins[4]
+let ambient = min(margins[5], min(margins[6], min(margins[7], min(margins[8], min(margins[9], margins[10])))))
+let ambient_top = max(margins[5], max(margins[6], max(margins[7], max(margins[8], max(margins[9], margins[10])))))
+let ambient_slow_0u5 = margins[5]
+let ambient_slow_1u = margins[6]
+let ambient_slow_4u = margins[7]
+let ambient_fast_0u5 = margins[8]
+let ambient_fast_1u = margins[9]
+let ambient_fast_4u = margins[10]
+let ambient_regulating = ambient_in_range
+echo "ambient_pm_slow_0u5_deg = $&ambient_slow_0u5"
+echo "ambient_pm_slow_1u_deg = $&ambient_slow_1u"
+echo "ambient_pm_slow_4u_deg = $&ambient_slow_4u"
+echo "ambient_pm_fast_0u5_deg = $&ambient_fast_0u5"
+echo "ambient_pm_fast_1u_deg = $&ambient_fast_1u"
+echo "ambient_pm_fast_4u_deg = $&ambient_fast_4u"
+echo "ambient_in_range = $&ambient_regulating"
+let ambient_slow_hz = max(crossovers[5], max(crossovers[6], crossovers[7]))
+echo "ambient_crossover_slow_hz = $&ambient_slow_hz"
+if ambient_top < 1e3 & ambient_regulating > 0
+  echo "ambient_pm_deg = $&ambient"
+end
 let loop1_in_range = loop_in_range[0]
 let loop2_in_range = loop_in_range[1]
 echo "tia_pm_0u_deg = $&tia_0u"

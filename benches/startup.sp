@@ -20,8 +20,11 @@ Cwire chip 0 10f
 
 .control
 * SELF-BIASED NODES
-set nodes = ( xdut.xdiff.sink_gate xdut.xdiff.source_gate xdut.xdiff.pmos_gate_p xdut.xdiff.pmos_gate_n xdut.xdiff.nmos_gate_p xdut.xdiff.nmos_gate_n xdut.xdiff.pmos_resistor_gate xdut.xdiff.nmos_resistor_gate xdut.xdiff.pmos_threshold xdut.xdiff.nmos_threshold xdut.xdiff.limit_gate xdut.xpost.setp1 xdut.xpost.setp2 xdut.xpost.cm1 xdut.xpost.cm2 xdut.xpost.vclamp xdut.xpost.clampref xdut.xpost.ebase1 xdut.xpost.ebase2 xdut.xpost.pb_last xdut.xpost.vclamp_last xdut.xpost.clampref_last xdut.ref xdut.xcomp.pb_local xdut.xcomp.nb_local )
-save v(xdut.xdiff.sink_gate) v(xdut.xdiff.source_gate) v(xdut.xdiff.pmos_gate_p) v(xdut.xdiff.pmos_gate_n) v(xdut.xdiff.nmos_gate_p) v(xdut.xdiff.nmos_gate_n) v(xdut.xdiff.pmos_resistor_gate) v(xdut.xdiff.nmos_resistor_gate) v(xdut.xdiff.pmos_threshold) v(xdut.xdiff.nmos_threshold) v(xdut.xdiff.limit_gate) v(xdut.xpost.setp1) v(xdut.xpost.setp2) v(xdut.xpost.cm1) v(xdut.xpost.cm2) v(xdut.xpost.vclamp) v(xdut.xpost.clampref) v(xdut.xpost.ebase1) v(xdut.xpost.ebase2) v(xdut.xpost.pb_last) v(xdut.xpost.vclamp_last) v(xdut.xpost.clampref_last) v(xdut.ref) v(xdut.xcomp.pb_local) v(xdut.xcomp.nb_local)
+* In the dark each ambient gate rests at its OTA's upper limit, which the slow tail reaches
+* only over milliseconds after the window, so the canceller's source node stands for it: it
+* sits at VDD exactly when the canceller is off.
+set nodes = ( xdut.xdiff.sink_gate xdut.xdiff.source_gate xdut.xdiff.pmos_gate_p xdut.xdiff.pmos_gate_n xdut.xdiff.nmos_gate_p xdut.xdiff.nmos_gate_n xdut.xdiff.pmos_resistor_gate xdut.xdiff.nmos_resistor_gate xdut.xdiff.pmos_threshold xdut.xdiff.nmos_threshold xdut.xdiff.limit_gate xdut.xpost.setp1 xdut.xpost.setp2 xdut.xpost.cm1 xdut.xpost.cm2 xdut.xpost.vclamp xdut.xpost.clampref xdut.xpost.ebase1 xdut.xpost.ebase2 xdut.xpost.pb_last xdut.xpost.vclamp_last xdut.xpost.clampref_last xdut.ref xdut.xcomp.pb_local xdut.xcomp.nb_local xdut.xtia_lit.canceller_source xdut.xtia_dark.canceller_source )
+save v(xdut.xdiff.sink_gate) v(xdut.xdiff.source_gate) v(xdut.xdiff.pmos_gate_p) v(xdut.xdiff.pmos_gate_n) v(xdut.xdiff.nmos_gate_p) v(xdut.xdiff.nmos_gate_n) v(xdut.xdiff.pmos_resistor_gate) v(xdut.xdiff.nmos_resistor_gate) v(xdut.xdiff.pmos_threshold) v(xdut.xdiff.nmos_threshold) v(xdut.xdiff.limit_gate) v(xdut.xpost.setp1) v(xdut.xpost.setp2) v(xdut.xpost.cm1) v(xdut.xpost.cm2) v(xdut.xpost.vclamp) v(xdut.xpost.clampref) v(xdut.xpost.ebase1) v(xdut.xpost.ebase2) v(xdut.xpost.pb_last) v(xdut.xpost.vclamp_last) v(xdut.xpost.clampref_last) v(xdut.ref) v(xdut.xcomp.pb_local) v(xdut.xcomp.nb_local) v(xdut.xtia_lit.canceller_source) v(xdut.xtia_dark.canceller_source)
 
 op
 set reference = $curplot

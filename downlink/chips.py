@@ -1,4 +1,4 @@
-"""Chip errors, pulse-width distortion and loop settling of a chip bench run."""
+"""Chip errors, pulse-width distortion, loop settling and injected noise of a chip bench run."""
 
 import argparse
 import os
@@ -13,6 +13,7 @@ from downlink.waveform import WaveformError, read_columns
 SCORE_START = 150e-6
 SCORED_CHIPS = 254
 LATENCY_EDGES = 8
+NOISE_TOLERANCE = 0.1
 
 
 class MeasurementError(Exception):
@@ -106,6 +107,7 @@ class ChipResult:
     errors: int
     pwd: float
     latency: float
+    wrong: np.ndarray  # transmitted start time of each wrong chip
 
 
 def score_edges(rx_rising, rx_falling, chip_rate, start=SCORE_START, count=SCORED_CHIPS):
@@ -129,8 +131,27 @@ def score_chips(time, chip, vdd, chip_rate, start=SCORE_START, count=SCORED_CHIP
         raise MeasurementError(f"waveform ends at {time[-1]:.4g} s, before the last scored pulse "
                                f"is received at {(first + count) * chip_time + delay:.4g} s")
     received = sample_chips(time, chip, vdd / 2, chip_time, first, count, delay)
-    errors = int(np.count_nonzero(received != chip_stream(first + count)[first:]))
-    return ChipResult(errors, pwd, delay)
+    wrong = np.nonzero(received != chip_stream(first + count)[first:])[0]
+    return ChipResult(int(wrong.size), pwd, delay, (first + wrong) * chip_time)
+
+
+def recovery_time(wrong, chip_time, change):
+    """Time from `change` to the end of the last wrong chip after it, zero with none."""
+    after = wrong[wrong + chip_time > change]
+    return float(after[-1] + chip_time - change) if after.size else 0.0
+
+
+def activity(time, chip, vdd, start, stop):
+    """Transitions of CHIP over [start, stop] and the fraction of that time it is high."""
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 2 or time[0] > start or time[-1] < stop:
+        raise MeasurementError(f"the waveform does not cover {start:.4g} to {stop:.4g} s")
+    rising, falling = crossings(time, chip, vdd / 2)
+    edges = np.concatenate([rising, falling])
+    count = int(np.count_nonzero((edges >= start) & (edges <= stop)))
+    grid = np.linspace(start, stop, 100001)
+    high = float(np.mean(np.interp(grid, time, chip) > vdd / 2))
+    return count, high
 
 
 def check_loops(time, controls, sensed, vdd, start, stop, margin=0.1, tolerance=20e-3):
@@ -197,13 +218,53 @@ def glitches(time, chip, vdd, start, stop, chip_time):
     return len(short)
 
 
+def rms(time, value, start, stop):
+    """Rms over [start, stop] of the waveform joined linearly between its samples."""
+    if time[0] > start or time[-1] < stop:
+        raise MeasurementError(f"waveform spans {time[0]:.4g} to {time[-1]:.4g} s, "
+                               f"not the whole of {start:.4g} to {stop:.4g} s")
+    inside = (time > start) & (time < stop)
+    times = np.concatenate([[start], time[inside], [stop]])
+    values = np.concatenate([[np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]])
+    first, second = values[:-1], values[1:]
+    square = np.sum(np.diff(times) * (first**2 + first * second + second**2) / 3)
+    return float(np.sqrt(square / (stop - start)))
+
+
+def check_noise(path, targets, start, stop, tolerance=NOISE_TOLERANCE):
+    """Rms over [start, stop] of each injected current named in `targets` (column: amperes).
+
+    Raises MeasurementError when one is more than `tolerance` off its target, so that a run
+    whose noise source is flat or missing prints no figure."""
+    wave = read_columns(path, ["time"] + list(targets))
+    figures = {}
+    for name, target in targets.items():
+        figures[name] = rms(wave["time"], wave[name], start, stop)
+        if abs(figures[name] / target - 1) > tolerance:
+            raise MeasurementError(f"{name} is {figures[name] * 1e9:.3f} nA rms, "
+                                   f"not within {tolerance:.0%} of {target * 1e9:g} nA")
+    return figures
+
+
+def noise_target(text):
+    """A --noise value such as lit=1.0, for column noise_lit at 1.0 nA rms."""
+    grid, _, value = text.partition("=")
+    try:
+        target = float(value)
+    except ValueError:
+        target = 0.0
+    if not grid or not target > 0:
+        raise argparse.ArgumentTypeError(f"{text!r} is not GRID=NA with a positive rms in nA")
+    return f"noise_{grid}", target * 1e-9
+
+
 LOOP_COLUMNS = ["ctl1", "ctl2", "sense1", "sense2", "setp1", "setp2"]
 PATTERN_CHIPS = 254
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", help="the run folder, holding chip.dat and loops.dat")
+    parser.add_argument("folder", help="the run folder, holding chip.dat, loops.dat and noise.dat")
     parser.add_argument("--rate", type=float, default=1e6, help="chip rate in chip/s")
     parser.add_argument("--vdd", type=float, default=None, help="default: $SIGNOFF_VDD")
     parser.add_argument("--pwd", action="store_true", help="print pwd_pct")
@@ -211,21 +272,41 @@ def main(argv=None):
     parser.add_argument("--settle-period", action="store_true",
                         help="print settle_period_us, settling against the control's own periodic ripple")
     parser.add_argument("--glitches", action="store_true", help="print glitches")
+    parser.add_argument("--recovery", type=float, default=None, metavar="SECONDS",
+                        help="print recovery_us, from this time to the end of the last wrong chip")
+    parser.add_argument("--dark", action="store_true",
+                        help="no light: print chip_transitions and chip_high_pct instead of scoring chips")
+    parser.add_argument("--noise", type=noise_target, action="append", default=[], metavar="GRID=NA",
+                        help="check and print the rms of column noise_GRID of noise.dat against NA nA; repeatable")
     args = parser.parse_args(argv)
     vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
     chip_time = 1.0 / args.rate
     stop = SCORE_START + SCORED_CHIPS * chip_time
 
+    noise = {}
     try:
+        if args.noise:
+            noise = check_noise(os.path.join(args.folder, "noise.dat"), dict(args.noise), SCORE_START, stop)
         wave = read_columns(os.path.join(args.folder, "chip.dat"), ["time", "chip"])
-        result = score_chips(wave["time"], wave["chip"], vdd, args.rate)
+        if args.dark:
+            transitions, high = activity(wave["time"], wave["chip"], vdd, SCORE_START, stop)
+        else:
+            result = score_chips(wave["time"], wave["chip"], vdd, args.rate)
     except (WaveformError, MeasurementError) as error:
         print(f"chips: {error}", file=sys.stderr)
         return 1
+    for name, value in noise.items():
+        print(f"{name}_na = {value * 1e9:.3f}")
+    if args.dark:
+        print(f"chip_transitions = {transitions}")
+        print(f"chip_high_pct = {high * 100:.1f}")
+        return 0
     print(f"chip_errors = {result.errors}")
     print(f"latency_ns = {result.latency * 1e9:.1f}")
     if args.pwd:
         print(f"pwd_pct = {result.pwd * 100:.2f}")
+    if args.recovery is not None:
+        print(f"recovery_us = {recovery_time(result.wrong, chip_time, args.recovery) * 1e6:.1f}")
     if args.glitches:
         count = glitches(wave["time"], wave["chip"], vdd, SCORE_START, stop, chip_time)
         print(f"glitches = {count}")

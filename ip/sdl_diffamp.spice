@@ -1,4 +1,6 @@
-.subckt sdl_diffamp INP INN OUT NB PB VDD VSS
+* sdl_diffamp
+
+.subckt sdl_diffamp INP INN OUT NB PB HOLD_B VDD VSS
 
 * COUPLING
 * The NMOS and PMOS gates of each inverter are coupled and biased apart, so the PMOS source
@@ -92,23 +94,23 @@ XM51 limit_gate sink_gate VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=4 ad=0.87 as=0.8
 
 * POWER-UP SETTLING
 * XC4 holds settle near VDD after a fast supply ramp, and XM52 discharges it in 35 to 75 us.
-* Until settle_b trips, the switches tie every coupling node to its bias inverter output, so
+* Until HOLD_B trips, the switches tie every coupling node to its bias inverter output, so
 * the gates reach their bias before the active resistors take over. The coupling nodes
 * otherwise start 0.3 to 0.6 V off and need several coupling time constants (up to 80 us).
 * A supply ramp much slower than 40 us leaves settle low, and the coupling nodes then
 * follow the ramp.
 XC4 VDD settle sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XM52 settle sink_gate VSS VSS sky130_fd_pr__nfet_01v8 W=1.4 L=4 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; 40 nA at tt, none once settle is at VSS
-XM53 settle_b settle VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; weak, trips near 0.5 V
-XM54 settle_b settle VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM53 HOLD_B settle VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; weak, trips near 0.5 V
+XM54 HOLD_B settle VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM55 pmos_gate_p window pmos_bias_p VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM56 pmos_gate_n window pmos_bias_n VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM57 nmos_gate_p settle_b nmos_bias_p VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM58 nmos_gate_n settle_b nmos_bias_n VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM57 nmos_gate_p HOLD_B nmos_bias_p VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM58 nmos_gate_n HOLD_B nmos_bias_n VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * The NMOS-side switches are transmission gates because at ss_cold a lone PMOS switch
 * is barely on at 0.96 V.
-XM60 window settle_b VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM61 window settle_b VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM60 window HOLD_B VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM61 window HOLD_B VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM62 nmos_gate_p window nmos_bias_p VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM63 nmos_gate_n window nmos_bias_n VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

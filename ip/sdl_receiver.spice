@@ -3,9 +3,9 @@
 .subckt sdl_receiver PD_LIT PD_DARK IBIAS CHIP VDD VSS
 
 Xbias IBIAS nb pb VDD VSS sdl_bias
-Xtia_lit PD_LIT lit nb VDD VSS sdl_tia
-Xtia_dark PD_DARK dark nb VDD VSS sdl_tia
-Xdiff lit dark diff nb pb VDD VSS sdl_diffamp
+Xtia_lit PD_LIT lit nb pb hold_b VDD VSS sdl_tia
+Xtia_dark PD_DARK dark nb pb hold_b VDD VSS sdl_tia
+Xdiff lit dark diff nb pb hold_b VDD VSS sdl_diffamp
 Xpost diff post ref nb pb VDD VSS sdl_postamp
 Xcomp post ref CHIP nb pb VDD VSS sdl_comparator
 

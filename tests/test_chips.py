@@ -3,6 +3,7 @@ import pytest
 
 from downlink import chips
 from downlink.stimulus import chip_stream, manchester, prbs7
+from downlink.waveform import WaveformError
 
 RATE = 1e6
 CHIP = 1.0 / RATE
@@ -203,3 +204,128 @@ def test_periodic_settle_keeps_the_loop_range_checks():
     sensed["sense1"] = (sensed["sense1"][0] + 0.03, sensed["sense1"][1])
     with pytest.raises(chips.MeasurementError, match="set-point"):
         chips.periodic_settle_time(time, controls, sensed, VDD, 150e-6, 404e-6, 254e-6)
+
+
+def staircase(levels, step=250e-9, edge=5e-9, stop=405e-6):
+    """A current that ramps to each of `levels` in turn over `edge` and holds it for the rest of `step`."""
+    held = np.resize(np.asarray(levels, dtype=float), int(round(stop / step)))
+    starts = np.arange(held.size) * step
+    time = np.column_stack([starts, starts + edge]).ravel()
+    value = np.column_stack([np.roll(held, 1), held]).ravel()
+    value[0] = held[0]
+    return np.append(time, stop), np.append(value, held[-1])
+
+
+def write_columns(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    lines = [" " + "  ".join(names)] + [" ".join(f"{x: .8e}" for x in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+# 3 and -1 nA held for 245 ns, ramps of 5 ns with a mean square of (9 - 3 + 1) / 3
+STAIRCASE_RMS = np.sqrt((2 * 5 * 7 / 3 + 245 * (9 + 1)) / 500) * 1e-9
+
+
+def noise_file(tmp_path, levels=(3e-9, -1e-9)):
+    time, value = staircase(levels)
+    write_columns(tmp_path / "noise.dat", {"time": time, "noise_lit": value})
+    return tmp_path / "noise.dat"
+
+
+def test_noise_rms_of_a_known_staircase():
+    time, value = staircase([3e-9, -1e-9])
+    assert chips.rms(time, value, 150e-6, 404e-6) == pytest.approx(STAIRCASE_RMS, rel=1e-9)
+
+
+@pytest.mark.parametrize("target,passes", [(2.3e-9, True), (2.0e-9, False), (1.11e-9, False), (4.45e-9, False)])
+def test_noise_must_be_within_ten_percent_of_its_target(tmp_path, target, passes):
+    path = noise_file(tmp_path)
+    if passes:
+        figures = chips.check_noise(path, {"noise_lit": target}, 150e-6, 404e-6)
+        assert figures["noise_lit"] == pytest.approx(STAIRCASE_RMS, rel=1e-6)
+    else:
+        with pytest.raises(chips.MeasurementError, match="noise_lit"):
+            chips.check_noise(path, {"noise_lit": target}, 150e-6, 404e-6)
+
+
+def test_flat_noise_fails(tmp_path):
+    path = noise_file(tmp_path, levels=[0.0])
+    with pytest.raises(chips.MeasurementError, match="0.000 nA"):
+        chips.check_noise(path, {"noise_lit": 1e-9}, 150e-6, 404e-6)
+
+
+@pytest.mark.parametrize("name,column", [("noise.dat", "noise_dark"), ("other.dat", "noise_lit")])
+def test_missing_noise_file_or_column_fails(tmp_path, name, column):
+    noise_file(tmp_path)
+    with pytest.raises(WaveformError):
+        chips.check_noise(tmp_path / name, {column: 1e-9}, 150e-6, 404e-6)
+
+
+def test_garbled_noise_file_fails(tmp_path):
+    path = noise_file(tmp_path)
+    lines = path.read_text().splitlines()
+    lines[1000] = lines[1000].replace("e-09", "e-0x")
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(WaveformError, match="not a number"):
+        chips.check_noise(path, {"noise_lit": 2.2e-9}, 150e-6, 404e-6)
+
+
+def test_noise_that_ends_before_the_scored_window_ends_fails():
+    time, value = staircase([3e-9, -1e-9], stop=300e-6)
+    with pytest.raises(chips.MeasurementError, match="not the whole"):
+        chips.rms(time, value, 150e-6, 404e-6)
+
+
+def run_main(tmp_path, capsys, levels, target):
+    noise_file(tmp_path, levels)
+    time, value = received()
+    write_columns(tmp_path / "chip.dat", {"time": time, "chip": value})
+    code = chips.main([str(tmp_path), "--vdd", str(VDD), "--noise", f"lit={target}"])
+    return code, capsys.readouterr()
+
+
+def test_main_prints_the_noise_rms_with_the_chip_figures(tmp_path, capsys):
+    code, output = run_main(tmp_path, capsys, (3e-9, -1e-9), 2.2)
+    assert code == 0
+    assert f"noise_lit_na = {STAIRCASE_RMS * 1e9:.3f}" in output.out.splitlines()
+    assert "chip_errors = 0" in output.out.splitlines()
+
+
+def test_main_prints_no_figure_when_the_noise_is_flat(tmp_path, capsys):
+    code, output = run_main(tmp_path, capsys, (0.0,), 1.0)
+    assert code == 1
+    assert output.out == ""
+    assert "noise_lit" in output.err
+
+
+def test_recovery_runs_to_the_end_of_the_last_wrong_chip():
+    time, value = received(flip=[180, 300])
+    result = chips.score_chips(time, value, VDD, RATE)
+    assert result.errors == 2
+    assert chips.recovery_time(result.wrong, CHIP, 250e-6) == pytest.approx(51e-6, abs=1e-9)
+    assert chips.recovery_time(result.wrong, CHIP, 150e-6) == pytest.approx(151e-6, abs=1e-9)
+    assert chips.recovery_time(result.wrong, CHIP, 350e-6) == 0.0
+
+
+def test_recovery_takes_the_latest_error_whatever_the_order():
+    early, late = np.array([160e-6, 320e-6]), np.array([320e-6, 160e-6])
+    assert chips.recovery_time(np.sort(early), CHIP, 200e-6) == pytest.approx(121e-6)
+    assert chips.recovery_time(np.sort(late), CHIP, 200e-6) == pytest.approx(121e-6)
+
+
+def test_activity_counts_transitions_and_high_time():
+    period = 4 * CHIP
+    time = np.arange(0, 405e-6, 1e-9)
+    value = np.where((time % period) < CHIP, VDD, 0.0)
+    count, high = chips.activity(time, value, VDD, 150e-6, 404e-6)
+    assert count == 127
+    assert high == pytest.approx(0.25, abs=0.005)
+    count, high = chips.activity(time, np.zeros_like(time), VDD, 150e-6, 404e-6)
+    assert (count, high) == (0, 0.0)
+
+
+def test_activity_needs_the_whole_window():
+    time = np.linspace(0, 300e-6, 1000)
+    with pytest.raises(chips.MeasurementError):
+        chips.activity(time, np.zeros_like(time), VDD, 150e-6, 404e-6)

@@ -16,7 +16,7 @@ Rlit lit inp 10k
 Rdark dark inn 10k
 
 * DEVICE UNDER TEST
-Xdut inp inn out nb pb vdd_amp 0 sdl_diffamp
+Xdut inp inn out nb pb hold_b vdd_amp 0 sdl_diffamp
 Cload out 0 50f ; 30 fF of wire and the postamp gate
 
 .control

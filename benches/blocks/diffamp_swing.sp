@@ -15,7 +15,7 @@ Rlit lit inp 10k
 Rdark rest inn 10k
 
 * DEVICE UNDER TEST
-Xdut inp inn out nb pb vdd 0 sdl_diffamp
+Xdut inp inn out nb pb hold_b vdd 0 sdl_diffamp
 Cload out 0 50f ; 30 fF of wire and the postamp gate
 
 .control

@@ -10,7 +10,7 @@ Xbias ibias nb pb vdd 0 sdl_bias
 * DETECTOR AND LOAD
 Iph in 0 dc {idc} ac 1
 Cpd in 0 149f
-Xtia in out nb vdd 0 sdl_tia
+Xtia in out nb pb vdd vdd 0 sdl_tia
 Cload out 0 100f
 
 .control

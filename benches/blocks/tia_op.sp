@@ -1,4 +1,4 @@
-TIA operating point, dark and at 1.8 uA
+TIA operating point, dark and at 1.8 uA, and the ambient canceller's range
 .option num_threads=1
 
 * SUPPLY AND BIAS
@@ -10,8 +10,11 @@ Xbias ibias nb pb vdd 0 sdl_bias
 * DETECTOR AND LOAD
 Iph in 0 0
 Cpd in 0 149f
-Xtia in out nb vdd_tia 0 sdl_tia
+Xtia in out nb pb vdd vdd_tia 0 sdl_tia
 Cload out 0 100f
+
+* The first sweep holds the canceller off, so that R_f carries the whole DC current.
+Rpin xtia.ambient vdd_tia 1
 
 .control
 set num_threads=1
@@ -49,5 +52,19 @@ echo "tia_slope_dark_kohm = $&slope_dark"
 echo "tia_slope_1u8_kohm = $&slope_lit"
 echo "tia_rf_kohm = $&rf"
 echo "sweep ends at $&sweep_end A"
+
+* CANCELLER RANGE
+* The ambient loop takes the DC current up to 4 uA, the lit grid's mean at the 2 uA pattern
+* over 1 uA of background.
+alter rpin = 1e15
+dc Iph 0 4u 0.1u
+let last = length(v(out)) - 1
+let residual = (v(out)[last] - v(in)[last]) * 1e3
+let gate_4u = v(xtia.ambient)[last]
+let gate_dark = v(xtia.ambient)[0]
+let out_dark_loop = v(out)[0]
+echo "ambient_residual_4u_mv = $&residual"
+echo "ambient_gate_4u_v = $&gate_4u"
+echo "ambient_gate_dark_v = $&gate_dark"
 .endc
 .end

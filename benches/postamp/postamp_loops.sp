@@ -15,7 +15,7 @@ Xbias ibias nb pb vdd 0 sdl_bias
 Vrest rest 0 {vdd-0.95}
 Rlit rest inp 10k
 Rdark rest inn 10k
-Xdiff inp inn in nb pb vdd 0 sdl_diffamp
+Xdiff inp inn in nb pb hold_b vdd 0 sdl_diffamp
 Cin in 0 20f
 
 * POSTAMP AND COMPARATOR

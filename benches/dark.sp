@@ -1,0 +1,22 @@
+dark: no light, 1 nA rms input noise
+.option num_threads=1 method=gear reltol=1e-3
+.param ipp=0 vstep=0 background=0 drift=0 change=0
+.include $ROOT/tests/cases/manchester_prbs7_1mchip.spice
+.include $ROOT/benches/chip_bench.inc
+
+* NOISE
+* Devices are silent in a transient, so the noise row's whole 1 nA rms is injected, seeded.
+.include $ROOT/tests/cases/noise_dark.spice
+.control
+save i(vnoise_lit)
+.endc
+
+.tran 1n 405u 0 20n
+.include $ROOT/benches/chip_run.inc
+
+* INJECTED CURRENT
+.control
+let noise_lit = i(vnoise_lit)
+wrdata noise.dat noise_lit
+.endc
+.end

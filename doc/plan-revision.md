@@ -80,6 +80,6 @@ One reviewer who had no part in these changes worked cases through them (plain d
 
 | # | Severity | Failing case | Change |
 |---|---|---|---|
-| V1 | medium | In the dark OUT rests in its linear range, 100 mV under REF at ss_cold but only 26.6 mV under at ff_hot, against a falling trip point of -17.3 mV there. Loop 2 senses sense2, so the mismatch of G2a, G2b and G2c reaches OUT amplified, with a sigma of 35 to 43 mV over 30 samples. CHIP rests high without light in 1, 1, 4 and 6 of 30 samples at tt, ss_cold, ff_cold and ff_hot. No row scores the dark. | None yet. The item stands open as dark_rest in signoff/pending, and the comment on the last stage says so. |
+| V1 | medium | In the dark OUT rests in its linear range, 100 mV under REF at ss_cold but only 26.6 mV under at ff_hot, against a falling trip point of -17.3 mV there. Loop 2 senses sense2, so the mismatch of G2a, G2b and G2c reaches OUT amplified, with a sigma of 35 to 43 mV over 30 samples. CHIP rests high without light in 1, 1, 4 and 6 of 30 samples at tt, ss_cold, ff_cold and ff_hot. No row scores the dark. | None yet. The item stands open as dark_rest in signoff/pending. |
 
 The reviewer found these holding: pb_last, vclamp_last, clampref_last, the comparator's pb_local and nb_local and OUT reach their operating point within 0.81 mV after 1 us and 1 ms ramps at ss_cold and ff_hot (these nodes now join the startup row); OUT's levels at 20 nA clear the trip points by at least 73.9 mV at ss_cold and 66.2 mV at ff_hot over 30 samples; the offset referred from OUT against REF is at most 1.98 nA at 3 sigma (ff_hot); the supply step costs no chip at ss_cold and ff_hot; the supply is 33.4 to 35.8 uA at those corners; and no node is left undefined by the comparator's unused PB port.
