@@ -13,7 +13,7 @@ background20n: Manchester PRBS7 at 20 nA pp over 0.2 uA of steady background, wi
 save i(vnoise_lit) i(vnoise_dark)
 .endc
 
-.tran 1n 405u 0 20n
+.tran 1n 405u 0 30n
 .include $ROOT/benches/chip_run.inc
 
 * INJECTED CURRENT

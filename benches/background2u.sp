@@ -11,7 +11,7 @@ background2u: Manchester PRBS7 at 2 uA pp over 1 uA of steady background, with 1
 save i(vnoise_lit)
 .endc
 
-.tran 1n 405u 0 20n
+.tran 1n 405u 0 30n
 .include $ROOT/benches/chip_run.inc
 
 * INJECTED CURRENT

@@ -11,7 +11,7 @@ background_fall: Manchester PRBS7 at 200 nA pp while 0.5 uA of background falls 
 save i(vnoise_lit)
 .endc
 
-.tran 1n 405u 0 20n
+.tran 1n 405u 0 30n
 .include $ROOT/benches/chip_run.inc
 
 * INJECTED CURRENT

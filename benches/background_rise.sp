@@ -11,7 +11,7 @@ background_rise: Manchester PRBS7 at 200 nA pp while the background rises by 0.5
 save i(vnoise_lit)
 .endc
 
-.tran 1n 405u 0 20n
+.tran 1n 405u 0 30n
 .include $ROOT/benches/chip_run.inc
 
 * INJECTED CURRENT

@@ -1,6 +1,9 @@
 * Shared by the chip benches: detector, supply, bias source and CHIP load
 * The chip decks take reltol 1e-3. They start from a discharged supply and need no operating
 * point, and against 1e-4 the chain at tt gave the same chips in two thirds of the CPU time.
+* Decks that score chip errors alone take a largest step of 30 ns, those that measure pulse
+* widths 20 ns. At 30 ns, with its noise in a B source, chips20n at tt gave the same chips,
+* glitches and settle_us in half the CPU time, but pwd_pct of chips200n moved from 4.80% to 5.32%.
 
 .include $ROOT/ip/sdl_receiver.spice
 

@@ -12,7 +12,7 @@ chips20n: Manchester PRBS7 at 20 nA pp with 1 nA rms input noise, 1 Mchip/s
 save i(vnoise_lit)
 .endc
 
-.tran 1n 405u 0 20n
+.tran 1n 405u 0 30n
 .include $ROOT/benches/chip_run.inc
 
 * INJECTED CURRENT

@@ -11,7 +11,7 @@ dark: no light, 1 nA rms input noise
 save i(vnoise_lit)
 .endc
 
-.tran 1n 405u 0 20n
+.tran 1n 405u 0 30n
 .include $ROOT/benches/chip_run.inc
 
 * INJECTED CURRENT

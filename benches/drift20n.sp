@@ -11,7 +11,7 @@ drift20n: Manchester PRBS7 at 20 nA pp while the background rises 0.1 nA/us from
 save i(vnoise_lit)
 .endc
 
-.tran 1n 405u 0 20n
+.tran 1n 405u 0 30n
 .include $ROOT/benches/chip_run.inc
 
 * INJECTED CURRENT

@@ -13,7 +13,7 @@ supply_step: Manchester PRBS7 at 20 nA pp with 1 nA rms input noise and a 50 mV 
 save i(vnoise_lit)
 .endc
 
-.tran 1n 405u 0 20n
+.tran 1n 405u 0 30n
 .include $ROOT/benches/chip_run.inc
 
 * INJECTED CURRENT

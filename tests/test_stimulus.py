@@ -10,8 +10,9 @@ def read_pwl(path):
     """Header lines and the (time, value) corner points of a generated PWL source."""
     lines = path.read_text().splitlines()
     header = [line for line in lines if line.startswith("*")]
-    points = np.array([[float(field) for field in line[1:].split()] for line in lines
-                       if line.startswith("+ ") and line != "+ )"])
+    numbers = [float(field) for line in lines if line.startswith("+ ")
+               for field in line[1:].replace(")", "").split(",") if field.strip()]
+    points = np.array(numbers).reshape(-1, 2)
     return header, points[:, 0], points[:, 1]
 
 
@@ -52,7 +53,7 @@ def test_noise_file_injects_through_a_zero_volt_source(tmp_path):
     path = tmp_path / "noise.spice"
     stimulus.write_noise(path, "pd_dark", 0.37e-9, 5)
     lines = path.read_text().splitlines()
-    assert "Inoise_dark pd_dark noise_dark PWL(" in lines
+    assert "Bnoise_dark pd_dark noise_dark I = pwl(time," in lines
     assert lines[-1] == "Vnoise_dark noise_dark 0 0"
 
 
