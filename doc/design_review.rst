@@ -256,3 +256,182 @@ stage and the comparator, and the revised plan, and worked cases through them (s
      - Open as dark_rest in signoff/pending. The reviewer's other cases held (see the revised
        plan), and the startup row now covers the new bias nodes.
 
+
+Review of the drawn receiver
+----------------------------
+
+The landed receiver, with the postamp extracted and the model built, was read as netlists and as
+waveforms, and one reviewer worked cases through it with its own simulations. Faults 27 to 31 came
+from a review of the plan's revision that followed. Faults left to later work say so; the postamp's
+redesign takes 20, 22, 23, 25, 29 and 30, and the signal detect takes 21 and 31. Results named
+"sign-off run" are from `signoff run signoff/downlink.toml` in CI on a fresh clone, with the
+postamp extracted and the other blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by, present result
+   * - 18
+     - trrandom in a full chip deck changes value only at other sources' breakpoints, so the
+       noisy chip benches ran with 0.47 nA rms of slow offset instead of 1 nA of noise.
+     - high
+     - Seeded Gaussian noise written by downlink.stimulus as a staircase, a new value every
+       250 ns, in a pwl() of time in a B source, one file and seed per deck in tests/cases. Each run saves the injected current,
+       and downlink.chips fails the run when its rms over the scored window is more than 10%
+       from the deck's target.
+     - errors_20n, errors_10n, glitches, settle, supply_step and the background rows re-run with
+       the noise. Sign-off run: every noisy bench measured 0.976 to 0.978 nA rms on the lit grid at every corner (1.111 to 1.114 nA with shot and loop noise in background20n), and all of these rows are met: errors_20n, errors_10n, glitches and supply_step 0 at every corner, settle 95.5 to 123.6 us.
+   * - 19
+     - 0.9 uA of background with the 2 uA pattern clips the lit TIA and loses 76 chips at ss_hot.
+     - high
+     - An ambient loop in each TIA sources the grid's steady photocurrent back into IN: a
+       degenerated PMOS canceller, a 10 pF integrator to VDD and a symmetric OTA that senses the
+       current in R_f, fast within the difference amplifier's power-up window and slow after it.
+     - background_2u, background_pwd, background_20n, drift_20n and ambient_pm at every corner;
+       noise. Sign-off run: background_2u, background_20n and drift_20n 0 chip errors at every corner, background_pwd 7.13% at ff_cold, ambient_pm 79.3 deg at ff_cold, noise 0.817 nA at ff_hot (0.816 before).
+   * - 20
+     - The residual offset at the fast corners reads 3.55 nA at 3 sigma at ff_hot, and the offset
+       row took its samples at tt alone.
+     - high
+     - The locked offset row now takes its 30 samples at every corner, and offset_corners is gone.
+       The fix belongs to the postamp's redesign.
+     - offset at every corner. Sign-off run: 3.62 nA at ff_hot, missed and open in signoff/pending; 1.58 to 2.90 nA elsewhere.
+   * - 21
+     - In the dark with real noise CHIP chatters, and the datasheet said the noise moved edges
+       rather than adding crossings.
+     - medium
+     - The datasheet states what a dark run with 1 nA rms of injected noise shows. The signal
+       detect that holds CHIP low comes with later work.
+     - dark bench of benches/datasheet.toml. In the dark with 1 nA rms injected, CHIP makes 192 to 218 transitions in 254 us and is high 34.5 to 41.5% of the time at the five corners (`make datasheet-runs`, postamp extracted).
+   * - 22
+     - Stages that share their starving devices gain 2.45 to 3.13 at every corner, so the reason
+       for keeping class-A stages does not hold.
+     - medium
+     - Left to the postamp's redesign.
+     - gain_inverters in signoff/pending.
+   * - 23
+     - The drawn wire halves every gain stage's bandwidth and loses the 2 Mchip/s stretch row.
+     - medium
+     - Left to the postamp's redrawing.
+     - errors_2mchip (stretch).
+   * - 24
+     - The supply reached 34.8 uA at tt with the postamp at 13.1 uA, and no block had a share
+       for what is still to come.
+     - medium
+     - A budget per block in the note on the supply budget. The ambient loops take 26 nA of their 1 uA
+       share, so the TIAs keep their current. The postamp's excess is left to its redesign.
+     - supply at tt. Sign-off run: 34.8 uA at tt; the blocks take 32.9 uA at their dark operating point (supply_blocks, tt).
+   * - 25
+     - At 200 nA LS1 limits, loop 1 averages a limited waveform and ctl1 drifts.
+     - low
+     - Left to the postamp's redesign.
+     - settle_200n in signoff/pending.
+   * - 26
+     - Netlist comments carried design history and open items, a stale comment in the noise
+       bench and no title line in sdl_diffamp.
+     - low
+     - History moved to doc/failures, open items stay in signoff/pending only, the noise bench
+       comment corrected, the title line added. 80% of the comments in the postamp and
+       comparator netlists are now labels.
+     - reading.
+   * - 27
+     - A slow ambient loop that settles after the power-up window leaves IN drifting for hundreds
+       of microseconds.
+     - high
+     - The OTA's fast tail is switched on while HOLD_B holds the coupling nodes, and its diodes
+       shrink so that its mirrors pass more current. A deck of one TIA with its bias block, not
+       kept, took up 4 uA of grid current within 60 us at tt, ss_cold, ss_hot and ff_hot, and
+       the gates move less than 4 mV after the window in a probed copy of chips2u at ss_hot.
+     - settle, settle_2u, settle_200n and the background rows. Sign-off run: settle 123.6 us (tt) at most, settle_2u 148.6 us (ss_hot), background rows met; settle_200n still has no figure at ss_hot, as before.
+   * - 28
+     - At 1 uA of background the grids' shot noise alone is 1.39 nA rms, so 20 nA cannot be
+       received there whatever the circuit.
+     - high
+     - 20 nA is specified over 0.2 uA of background, with the grids' shot noise and the ambient
+       loops' noise (0.17 nA at ss_hot, from .noise) injected on top of the chain's 1 nA. The
+       200 nA and 2 uA rows carry the full 1 uA. The datasheet gives the sensitivity against
+       background from .noise with background.
+     - background_20n; noise bench with background. Sign-off run: background_20n 0 chip errors at every corner with 1.111 to 1.114 nA on the lit grid and 0.366 nA on the dark grid.
+   * - 29
+     - Sensing after the gain stages contradicts sensing a node that stays linear.
+     - high
+     - Left to the postamp's redesign.
+     - offset at every corner; settle_200n.
+   * - 30
+     - The postamp's budget does not close at 9 uA.
+     - medium
+     - The postamp is budgeted at 12.5 uA in the note on the supply budget. Its redesign must meet it.
+     - supply at tt.
+   * - 31
+     - After a 2 uA burst the high-pass corners ring for about 200 us with up to 134 nA
+       equivalent, which a rectifying detect would take for data.
+     - medium
+     - Left to the signal detect.
+     - the detect's light-stop rows, to come.
+
+Review of the ambient-light plan
+--------------------------------
+
+The first version of the note on ambient light was given, with the
+specification, to one reviewer who had no part in it. It chose the sizes the plan left open and
+worked cases through them with the kit's models (schematic). Its six faults and what we changed:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by, present result
+   * - A1
+     - The loop latches with the canceller fully on and no light: when IN rises, the PMOS pair's
+       tail reaches VDD, the pair starves and nothing pulls the gate up. The operating point of
+       the noise, stability and start-up decks landed there at several corners, and a 2 uA
+       background falling to 0 in 10 us left IN at 1.82 V for milliseconds.
+     - high
+     - A symmetric OTA senses IN against OUT. When IN rises out of range, OUT falls, so the OUT
+       device stays on and pulls the gate up through a PMOS mirror (note on the OTA's range).
+     - tia_op sweeps 0 to 4 uA with one operating point at every corner; noise, stability and
+       startup rows; a 1 uA background falling away within 10 us under the 2 uA pattern costs
+       no chip at ss_cold and ff_hot (scratch deck, schematic). Sign-off run: noise, stability and startup rows met at every corner.
+   * - A2
+     - The TIA's diode load cannot take reverse current, so a loop that removes the mean puts
+       plus and minus 1.7 uA across R_f at 2 uA and loses 32 chips of the locked 2 uA row at tt
+       and ss_hot.
+     - high
+     - The OTA pulls up eight times harder than it pulls down, so a large signal settles with
+       R_f's current near zero at its minimum (note on reverse current in R_f).
+     - errors_2u, background_2u, settle_2u. Sign-off run: errors_2u and background_2u 0 at every corner, settle_2u 148.6 us at ss_hot.
+   * - A3
+     - With a small pair the fast mode has no headroom near rest and takes up less than
+       0.5 uA within the window.
+     - medium
+     - Pair of W 8 L 0.5 a side, fast tail up to 4 uA while the TIA is clipped, diodes that
+       shrink within the window. Near rest the fast mode still has little headroom, and below
+       about 0.35 uA of grid current the canceller stays off by design.
+     - background rows; ambient_pm. Sign-off run: ambient_pm 79.3 deg at ff_cold, slow crossover 106 to 282 Hz.
+   * - A4
+     - A width ratio did not set the OTA's offset at the output's top, and the canceller sourced
+       7 to 174 nA in the dark.
+     - low
+     - The offset comes from the unequal mirrors, which are set by current. In the dark the gate
+       rests at VDD - 0.04 V at every corner (tia_op).
+     - noise row; startup. Sign-off run: noise 0.817 nA at ff_hot. Under 30 mismatch samples at ff_hot the dark gate rests at 1.974 V or higher (tia_op, schematic).
+   * - A5
+     - The loop and four new chain rows at five corners take CI past 30 minutes.
+     - low
+     - The noise is a B source with no breakpoints, and the chip-error benches take a largest step of 30 ns. The first full run with the loops took 41 min 43 s; with these changes CI took 27 min 24 s.
+     - CI wall time in the README.
+   * - A6
+     - ambient_pm cannot give a figure at 0.2 uA in fast mode, where the canceller is off.
+     - low
+     - The row takes 0.5, 1 and 4 uA, where the loop regulates at every corner, and prints no
+       figure when it does not.
+     - ambient_pm. Sign-off run: 79.3 to 80.9 deg over the corners.

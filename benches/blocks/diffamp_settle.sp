@@ -52,8 +52,15 @@ let op_nmos_resistor = op1.op_nmos_resistor
 let op_limit = op1.op_limit
 
 * POWER-UP WITH A 10 US RAMP
-save v(out) i(Vsupply) v(xdut.pmos_gate_p) v(xdut.pmos_gate_n) v(xdut.nmos_gate_p) v(xdut.nmos_gate_n)
+save v(out) i(Vsupply) v(xdut.pmos_gate_p) v(xdut.pmos_gate_n) v(xdut.nmos_gate_p) v(xdut.nmos_gate_n) v(hold_b) v(vdd)
 tran 50n 400u 0 200n uic
+
+* end of the power-up window, when HOLD_B crosses half the supply
+let half_supply = v(vdd)[length(v(vdd)) - 1] / 2
+set half_supply = "$&half_supply"
+meas tran hold_release when v(hold_b)=$half_supply rise=1
+let hold_release_us = hold_release * 1e6
+echo "hold_release_us = $&hold_release_us"
 
 meas tran pmos_gate_p_v avg v(xdut.pmos_gate_p) from=350u to=400u
 meas tran pmos_gate_n_v avg v(xdut.pmos_gate_n) from=350u to=400u

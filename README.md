@@ -1,18 +1,21 @@
 # sustaindownlink
 
-sustaindownlink is the optical downlink receiver of an implanted neurostimulator, in SKY130. It takes Manchester-coded 850 nm light through the skin at 1 Mchip/s from a two-grid spatially modulated light (SML) detector and returns clean chips from a 1.8 V supply at 40 uA or less. Two identical TIAs feed a push-pull inverter-pair difference amplifier that removes the slow diffusion tail common to both grids. A limiting postamplifier with two cascaded replica-bias loops amplifies the signal until it limits while the loops take out offset, and a continuous-time comparator with hysteresis compares its last stage with that stage's replica and alone makes the CMOS levels. Every stage runs near weak inversion on nfet_01v8 and pfet_01v8, biased from one bench current.
+sustaindownlink is the optical downlink receiver of an implanted neurostimulator, in SKY130. It takes Manchester-coded 850 nm light through the skin at 1 Mchip/s from a two-grid spatially modulated light (SML) detector and returns clean chips from a 1.8 V supply at 40 uA or less. Two identical TIAs feed a push-pull inverter-pair difference amplifier that removes the slow diffusion tail common to both grids. Each TIA has an ambient loop that sources the grid's steady photocurrent back into its input, so background light up to 1 uA leaves the TIAs near rest. A limiting postamplifier with two cascaded replica-bias loops amplifies the signal until it limits while the loops take out offset, and a continuous-time comparator with hysteresis compares its last stage with that stage's replica and alone makes the CMOS levels. Every stage runs near weak inversion on nfet_01v8 and pfet_01v8, biased from one bench current.
 
 ```
- lit grid  --> sdl_tia --+                       +-------------------- sdl_postamp --------------------+
+            +- ambient loop -+
+            v                |
+ lit grid  --> sdl_tia --+---+                   +-------------------- sdl_postamp --------------------+
                          +--> sdl_diffamp -----> |  LS1 -+-> G G G ---> LS2 -+-> G G G -------------------- |--OUT--> sdl_comparator --> CHIP
- dark grid --> sdl_tia --+  push-pull inverter   |   ^   F                ^   F        REP (last G) ---- |--REF-->  (hysteresis)
-                            pair, 5 pF coupling  |   E <- OTA <- REP1     E <- OTA <- REP2                |
- IBIAS --> sdl_bias --> NB, PB to every block    +------------------------------------------------------+
+ dark grid --> sdl_tia --+---+ push-pull inv.    |   ^   F                ^   F        REP (last G) ---- |--REF-->  (hysteresis)
+            ^                | pair, 5 pF        |   E <- OTA <- REP1     E <- OTA <- REP2                |
+            +- ambient loop -+ coupling, HOLD_B  +------------------------------------------------------+
+ IBIAS --> sdl_bias --> NB, PB to every block
 ```
 
 ## Results
 
-Every receiver figure below comes from one `signoff run signoff/downlink.toml` on this machine, with the postamp extracted from its layout (Magic, capacitance only) and the TIAs, difference amplifier, comparator and bias block as schematics with estimated wire loads. The run writes every row at every corner to build/signoff/downlink/spec/table.md. The drawn postamp's own rows come from `signoff run signoff/postamp.toml`. The last rows are the project's own, from the design review and the model.
+Every receiver figure below comes from one `signoff run signoff/downlink.toml`, run by `.ci/run` on a fresh clone of this repository with an empty HOME on this machine, with the postamp extracted from its layout (Magic, capacitance only) and the TIAs, difference amplifier, comparator and bias block as schematics with estimated wire loads. The run writes every row at every corner to build/signoff/downlink/spec/table.md. The drawn postamp's own rows come from `signoff run signoff/postamp.toml` in the same CI run. The last rows are the project's own, from the design reviews and the model.
 
 | Row | Limit | Result (worst corner) | Netlist | Bench |
 |---|---|---|---|---|
@@ -20,35 +23,39 @@ Every receiver figure below comes from one `signoff run signoff/downlink.toml` o
 | receive: the same at every corner | 0 chip errors | 0 at all five corners | postamp extracted | chips200n |
 | errors_20n: 20 nA with 1 nA rms injected noise | 0 chip errors | 0 at all five corners | postamp extracted | chips20n |
 | errors_2u: 2 uA | 0 chip errors | 0 at all five corners | postamp extracted | chips2u |
-| pwd_200n: pulse-width distortion at 200 nA | at most 15% of a chip | 8.03% (ff_cold), 4.83% at tt | postamp extracted | chips200n |
-| noise: input-referred, 1 kHz to 2 MHz | at most 1 nA rms | 0.816 nA (ff_hot), 0.699 at tt | postamp extracted | noise |
-| offset: residual, input-referred, 3 sigma | within 3 nA | 1.25 nA over 30 samples (tt) | postamp extracted | offset |
+| pwd_200n: pulse-width distortion at 200 nA | at most 15% of a chip | 7.86% (ss_cold), 4.80% at tt | postamp extracted | chips200n |
+| noise: input-referred, 1 kHz to 2 MHz | at most 1 nA rms | 0.817 nA (ff_hot), 0.701 at tt | postamp extracted | noise |
+| offset: residual, input-referred, 3 sigma of 30 samples at each corner | within 3 nA | 3.62 nA (ff_hot), missed; 1.58 to 2.90 nA elsewhere | postamp extracted | offset |
 | supply: bench bias current included | at most 40 uA | 34.8 uA (tt) | postamp extracted | chips200n |
-| settle: both loops after power-up, 20 nA | at most 150 us | 137.4 us (ss_hot), 91.6 to 129.1 elsewhere | postamp extracted | chips20n |
-| tia_pm: TIA at 0, 0.3 and 1.8 uA of DC light | at least 45 deg | 67.3 deg (ff_cold) | postamp extracted | stability |
+| settle: both loops after power-up, 20 nA | at most 150 us | 123.6 us (tt), 95.5 to 121.5 elsewhere | postamp extracted | chips20n |
+| tia_pm: TIA with 0, 0.3 and 1.8 uA of DC current through R_f | at least 45 deg | 65.5 deg (ff_cold) | postamp extracted | stability |
 | loop1_pm, loop2_pm: replica-bias loops | at least 45 deg | 54.7 deg (ss_cold) and 54.0 deg (ff_cold) | postamp extracted | stability |
 | postamp_loop_pm: both loops, postamp alone | at least 45 deg | 54.5 deg (ss_cold) | postamp extracted | postamp_loops |
 | DRC (KLayout deck and Magic) and LVS of the postamp | clean, match | clean, match | layout | signoff/postamp.toml |
-| ber_model: model BER at 20 nA | at most 1e-10 | 10^-8.64 (ff_hot) and 10^-9.95 (ff_cold), missed; 10^-25.7 at tt | model from block benches, postamp extracted | model |
-| model_agreement: model against the transistors, pwd at 200 nA, tt | within 4% of a chip | 4.49% (model 9.31% against 4.83%), missed | model against the chain, postamp extracted | model |
+| ber_model: model BER at 20 nA | at most 1e-10 | 10^-7.00 (ff_hot) and 10^-8.51 (ff_cold), missed; 10^-23.3 at tt | model from block benches, postamp extracted | model |
+| model_agreement: model against the transistors, pwd at 200 nA, tt | within 4% of a chip | 4.53% (model 9.32% against 4.80%), missed | model against the chain, postamp extracted | model |
 | errors_10n (stretch): 10 nA with noise | 0 chip errors | 0 at all five corners | postamp extracted | chips10n |
-| errors_2mchip (stretch): 20 nA at 2 Mchip/s | 0 chip errors | 190 at every corner, missed | postamp extracted | chips2m |
+| errors_2mchip (stretch): 20 nA at 2 Mchip/s | 0 chip errors | 193 (ss_hot), 190 elsewhere, missed | postamp extracted | chips2m |
 | glitches: CHIP pulses shorter than half a chip, 20 nA with noise | 0 | 0 at all five corners | postamp extracted | chips20n |
 | supply_step: 20 nA with a 50 mV supply step of 1 us edges | 0 chip errors | 0 at all five corners | postamp extracted | supply_step |
 | startup: self-biased nodes after a 1 us and a 1 ms ramp | within 10 mV | 2.95 mV (ss_hot) | postamp extracted | startup |
-| settle_2u: as settle at 2 uA, against the controls' own periodic ripple | at most 150 us | 139.1 us (ff_hot) | postamp extracted | chips2u |
-| settle_200n: the same at 200 nA | at most 150 us | no figure at ss_hot, missed; 92.1 to 146.6 us elsewhere | postamp extracted | chips200n |
-| out_levels: OUT's levels beyond the comparator's trip points, 20 nA | at least 0 mV | 62.8 mV over 30 samples (tt) | postamp extracted | out_levels |
-| ber_model_tt: model BER at 20 nA, tt alone | at most 1e-10 | 10^-25.7 | model from block benches, postamp extracted | model |
-| offset_corners: residual offset at 3 sigma, 30 samples at each corner | within 3 nA | 3.55 nA (ff_hot), missed; 1.19 to 2.73 nA elsewhere | postamp extracted | model |
+| settle_2u: as settle at 2 uA, against the controls' own periodic ripple | at most 150 us | 148.6 us (ss_hot) | postamp extracted | chips2u |
+| settle_200n: the same at 200 nA | at most 150 us | no figure at ss_hot, missed | postamp extracted | chips200n |
+| out_levels: OUT's levels beyond the comparator's trip points, 20 nA | at least 0 mV | 65.4 mV over 30 samples (tt) | postamp extracted | out_levels |
+| ber_model_tt: model BER at 20 nA, tt alone | at most 1e-10 | 10^-23.3 | model from block benches, postamp extracted | model |
+| background_2u: 2 uA over 1 uA of steady background, with noise | 0 chip errors | 0 at all five corners | postamp extracted | background2u |
+| background_pwd: pulse-width distortion at 200 nA over 1 uA of background | at most 15% of a chip | 7.13% (ff_cold), 4.59% at tt | postamp extracted | background200n |
+| background_20n: 20 nA over 0.2 uA of background, shot and loop noise injected | 0 chip errors | 0 at all five corners | postamp extracted | background20n |
+| drift_20n: 20 nA with the background rising 0.1 nA/us from power-up | 0 chip errors | 0 at all five corners | postamp extracted | drift20n |
+| ambient_pm: ambient loops at 0.5, 1 and 4 uA, within and after the power-up window | at least 45 deg | 79.3 deg (ff_cold) | postamp extracted | stability |
 
-The five corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, 0 and 70 C, high R and C) and ff_cold and ff_hot (1.98 V, 0 and 70 C, low R and C). The noise figure is taken at the output of the postamp's second-to-last gain stage (gout2 against setp2), divided by the transimpedance to that node at 500 kHz. Four crossings beyond these corners are in [doc/crossed-corners.md](doc/crossed-corners.md). The postamp's layout is in the [datasheet](doc/datasheet.md).
+The five corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, 0 and 70 C, high R and C) and ff_cold and ff_hot (1.98 V, 0 and 70 C, low R and C). The noise figure is taken at the output of the postamp's second-to-last gain stage (gout2 against setp2), divided by the transimpedance to that node at 500 kHz. Every noisy chip bench injects seeded Gaussian noise of 1 nA rms, a new value every 250 ns, and the run fails when the current that it measures is more than 10% off (0.976 to 0.978 nA in this run). Four crossings beyond these corners are in [doc/crossed-corners.md](doc/crossed-corners.md). The postamp's layout and the background range are in the [datasheet](doc/datasheet.md).
 
 ![Start-up of both loops and the received chips at 20 nA, tt (chips20n, sign-off run, postamp extracted)](doc/plots/chips20n_tt.png)
 
-The Python model (downlink/model.py) predicts BER and pulse-width distortion from the block benches, which its bench runs at each corner through the same netlists. At 20 nA it predicts a BER of 10^-25.7 at tt but only 10^-8.64 at ff_hot, because there the residual offset under mismatch reaches 3.55 nA at 3 sigma, over the specification's 3 nA. The offset row itself takes its samples at tt alone, where it reads 1.25 nA. The model's pulse-width distortion at 200 nA is 4.49% of a chip from the transistors' at tt, against 4% allowed. The [datasheet](doc/datasheet.md) describes the model.
+The Python model (downlink/model.py) predicts BER and pulse-width distortion from the block benches, which its bench runs at each corner through the same netlists. At 20 nA it predicts a BER of 10^-23.3 at tt but only 10^-7.00 at ff_hot, because there the residual offset under mismatch reaches 3.62 nA at 3 sigma, over the specification's 3 nA, which the offset row now shows at every corner. The model's pulse-width distortion at 200 nA is 4.53% of a chip from the transistors' at tt, against 4% allowed. The [datasheet](doc/datasheet.md) describes the model.
 
-What is not met stands in [signoff/pending](signoff/pending), which CI prints. Among it are the settle_200n row above, the BER and offset at the fast corners, the model's agreement, and the specification's current-starved gain inverters, which four recorded attempts did not bring to the gain and settling that the chain needs (doc/failures).
+What is not met stands in [signoff/pending](signoff/pending), which CI prints. Among it are the offset and the BER at the fast corners, settle_200n at ss_hot, the model's agreement, the specification's current-starved gain inverters, which four recorded attempts did not bring to the gain and settling that the chain needs (doc/failures), and the dark state of CHIP, which no row scores yet.
 
 ## Set-up and use
 
@@ -59,7 +66,7 @@ Two commands do all set-up on a fresh machine with the tools below:
 | `make receiver` | installs the Python package, then runs the receiver at tt (chips200n: Manchester PRBS7 at 200 nA) and prints its figures |
 | `make test` | installs the package, checks the committed stimuli against their generator and runs the tests (pytest) |
 
-`make bench BENCH=noise CORNER=ss_hot` runs any bench of signoff/downlink.toml at one corner, and `make signoff` runs the whole sign-off. CI (`.ci/run`) does set-up, builds the postamp's GDS, runs the tests and `signoff run` on every configuration in signoff/, and prints signoff/pending.
+`make bench BENCH=noise CORNER=ss_hot` runs any bench of signoff/downlink.toml at one corner, and `make signoff` runs the whole sign-off. `make datasheet-runs` runs, at every corner, the datasheet's runs that no row binds (benches/datasheet.toml): a fast change of background during reception and CHIP in the dark with real noise. CI (`.ci/run`) does set-up, builds the postamp's GDS, runs the tests and `signoff run` on every configuration in signoff/, and prints signoff/pending.
 
 The project needs ngspice, Magic, netgen and KLayout, the SKY130 PDK under $PDK_ROOT and the `signoff` command, which judges the benches against the specification's locked tables (signoff/downlink.limits.toml for the receiver, signoff/postamp.limits.toml for the drawn postamp). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
@@ -69,13 +76,15 @@ The project needs ngspice, Magic, netgen and KLayout, the SKY130 PDK under $PDK_
 |---|---|
 | ip/ | one hand-written SPICE subcircuit per block, with the reason for each size beside the device, and the top level sdl_receiver with its estimated wire loads |
 | layout/ | the Magic script that draws the postamp (`make layout`) and the script that renders its GDS for the datasheet |
-| benches/ | plain ngspice decks, one per bench of the locked table and of our own rows, benches/blocks/ for each block's own figures, benches/postamp/ for the drawn postamp alone, and benches/crossed.toml for `make crossed` |
+| benches/ | plain ngspice decks, one per bench of the locked table and of our own rows, benches/blocks/ for each block's own figures, benches/postamp/ for the drawn postamp alone, benches/crossed.toml for `make crossed` and benches/datasheet.toml for `make datasheet-runs` |
 | downlink/ | chip errors, pulse-width distortion, glitches and settling (chips), offset referral (offset), the PRBS7 stimulus generator (stimulus), the system model (model) and its bench (model_bench), and the datasheet plots (plots) |
 | tests/ | pytest tests, generated stimuli in tests/cases/, planted faults in tests/faults/ |
-| doc/ | the datasheet, the design review, the revised plan with its review, the crossed corners and short notes on each design failure |
+| doc/ | the datasheet, the design review, the revised plan with its review, the note on ambient light, the supply budget, the crossed corners and short notes on each design failure |
 
-The files in tests/cases/ are generated by `python3 -m downlink.stimulus` and checked against it by `make stimuli`. The plots in doc/ are generated by `make plots` (`python3 -m downlink.plots datasheet`) from the folders of a whole sign-off run, and the layout plot by `$PYTHON_EXE layout/plot.py build/gds/sdl_postamp.gds doc/plots/layout_postamp.png --width 900` with the KLayout module. The GDS itself is never committed: `make layout` builds it, and CI builds it before sign-off.
+The files in tests/cases/ (the light patterns and the seeded noise of each noisy chip bench) are generated by `python3 -m downlink.stimulus` and checked against it by `make stimuli`. The plots in doc/ are generated by `make plots` (`python3 -m downlink.plots datasheet`) from the folders of a whole sign-off run, and the layout plot by `$PYTHON_EXE layout/plot.py build/gds/sdl_postamp.gds doc/plots/layout_postamp.png --width 900` with the KLayout module. The GDS itself is never committed: `make layout` builds it, and CI builds it before sign-off.
 
 ## Run time
 
-One chain transient, chips200n at tt with the postamp extracted, took 136 CPU-seconds on this machine with nothing else running (`signoff sim signoff/downlink.toml chips200n --corner tt`, user time of its one core), within the 3 CPU-minutes that the architecture allows each. The chip decks take a largest time step of 20 ns and reltol 1e-3; with 10 ns and reltol 1e-4, the same run on the schematic before the postamp was drawn took 217 s. The model bench took 2.9 CPU-minutes at tt with nothing else running, where it also runs chips200n (`signoff sim signoff/downlink.toml model --corner tt`, user time). The whole of CI (`.ci/run`) on a fresh clone with an empty HOME took 25 min 52 s of wall time and 156 CPU-minutes on 8 cores, against a target of 30 minutes. Inside it the sign-off run of signoff/downlink.toml spent 1140 s on its spec checks and 314 s on its two planted faults, and that of signoff/postamp.toml 42 s on DRC and 23 s on the planted layout fault.
+One chain transient, chips200n at tt with the postamp extracted, took 112 CPU-seconds on this machine with three other runs beside it (`signoff sim signoff/downlink.toml chips200n --corner tt`, user time of its one core), within the 3 CPU-minutes that the architecture allows each. The same run of the receiver before the ambient loops took 98 CPU-seconds beside it. chips20n at tt, with its noise, took 98 CPU-seconds with three other runs beside it. The decks that score chip errors alone take a largest time step of 30 ns, those that measure pulse widths 20 ns, and all take reltol 1e-3. The noise is a pwl() of time in a B source, which sets no breakpoints. As an I source's PWL with a 20 ns step, chips20n took 199 CPU-seconds.
+
+The whole of CI (`.ci/run`) on a fresh clone with an empty HOME took 27 min 24 s of wall time on 8 cores, against a target of 30 minutes. Inside it the sign-off run of signoff/downlink.toml spent 1294 s on its spec checks and 266 s on its two planted faults, and that of signoff/postamp.toml 35 s on DRC and 17 s on the planted layout fault. With eight runs at once, each chain transient takes about 2.5 times its CPU time alone, so CI time follows the sum of the runs' CPU time. The first CI run with the four background benches, before the B source and the 30 ns step, took 41 min 43 s.

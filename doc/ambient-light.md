@@ -23,7 +23,7 @@ The TIA's diode load stops OUT falling more than about 0.1 V below its rest, so 
 | fast tail | PMOS of W 16 L 1 from PB through a switch on HOLD_B | takes up the background while the difference amplifier's power-up window holds its coupling nodes |
 | diode switches | each OTA diode is a sixteenth of its width while HOLD_B is low | the mirrors pass 16 times more of the pair's current within the window |
 
-HOLD_B is the difference amplifier's settle_b, now a port of sdl_diffamp and of sdl_tia. It is low from power-up until the window releases the coupling nodes, 60 us (ff_hot) to 97 us (ss_cold) after the start of a 10 us supply ramp.
+HOLD_B is the difference amplifier's settle_b, now a port of sdl_diffamp and of sdl_tia. It is low from power-up until the window releases the coupling nodes, 46 us (ff_hot) to 80 us (ss_cold) after the start of a 10 us supply ramp (hold_release_us of diffamp_settle, schematic).
 
 IN and OUT rest one PMOS gate-source voltage below VDD (1.03 V at ss_cold), where a PMOS pair has room only at small currents. The fast tail is therefore limited by headroom near rest, not by PB. While the TIA is clipped high, IN is low and the fast tail carries up to 4 uA, which slews ambient at 0.1 V/us. When a falling background leaves the canceller sourcing more than the TIA can take, IN rises out of the pair's range, but OUT falls and keeps the OUT device on, which pulls ambient up. The operating point is single at every corner (tia_op sweeps 0 to 4 uA).
 
@@ -38,7 +38,7 @@ The loop gain is g_OTA x g_c x R_f / (s C), where g_c is the canceller's transco
 
 The loop's high-pass corner at the TIA is its slow crossover, at most 282 Hz, and it joins the droop sum with the coupling corner (4.8 kHz at tt) and loop 1's high-pass (6.9 kHz at tt).
 
-In a block bench of one TIA with a window of 60 us, 4 uA of grid current is taken up within the window at tt, ss_cold, ss_hot and ff_hot, and R_f then drifts by about 10 mV over the next 350 us.
+A deck of one TIA with its bias block and a window held for 60 us, which was not kept, took up 4 uA of grid current within 50 us at tt, ss_hot and ff_hot and within 60 us at ss_cold, and R_f then drifted by about 10 mV over the next 350 us. At ff_hot the window closes at 46 us in diffamp_settle, so the end of the take-up may run slow there. The background rows, which run the whole chain from power-up, are met at every corner.
 
 ## Budgets
 

@@ -1,6 +1,6 @@
 # sustaindownlink datasheet
 
-The receiver turns the photocurrents of a two-grid SML detector into Manchester chips at 1 Mchip/s. Two identical TIAs feed a push-pull inverter-pair difference amplifier, a limiting postamplifier with two replica-bias loops and a comparator with hysteresis. It is built on nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1 of the SKY130 PDK, and every stage runs near weak inversion from one 1 uA bench current.
+The receiver turns the photocurrents of a two-grid SML detector into Manchester chips at 1 Mchip/s. Two identical TIAs, each with an ambient loop that takes up background light, feed a push-pull inverter-pair difference amplifier, a limiting postamplifier with two replica-bias loops and a comparator with hysteresis. It is built on nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1 of the SKY130 PDK, and every stage runs near weak inversion from one 1 uA bench current.
 
 ## Pins of sdl_receiver
 
@@ -22,11 +22,12 @@ The receiver turns the photocurrents of a two-grid SML detector into Manchester 
 | Chip rate | 1 Mchip/s, Manchester (a one is sent low then high) |
 | Detector | 0.041 A/W, 149 fF per grid, diffusion tail common to both grids |
 | Photocurrent | 20 nA to 2 uA peak-to-peak differential |
+| Background light | up to 1 uA direct (2 uA on the lit grid, 1 uA on the dark grid) at 200 nA and 2 uA, up to 0.2 uA at 20 nA |
 | Load on CHIP | a kit inverter and 10 fF |
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/downlink.toml` on this machine, with the postamp extracted from its layout (Magic, capacitance only) and the TIAs, difference amplifier, comparator and bias block as schematics with estimated wire loads. The model rows come from the model bench of the same run, whose block benches use the same netlists. The drawn postamp's own rows come from `signoff run signoff/postamp.toml`. The last rows are our own, from the design review and the model. The table is the README's.
+Every figure below comes from one `signoff run signoff/downlink.toml`, run by `.ci/run` on a fresh clone with an empty HOME on this machine, with the postamp extracted from its layout (Magic, capacitance only) and the TIAs, difference amplifier, comparator and bias block as schematics with estimated wire loads. The model rows come from the model bench of the same run, whose block benches use the same netlists. The drawn postamp's own rows come from `signoff run signoff/postamp.toml` in the same CI run. The last rows are our own, from the design review and the model. The table is the README's.
 
 | Row | Limit | Result (worst corner) | Netlist | Bench |
 |---|---|---|---|---|
@@ -34,33 +35,72 @@ Every figure below comes from one `signoff run signoff/downlink.toml` on this ma
 | receive: the same at every corner | 0 chip errors | 0 at all five corners | postamp extracted | chips200n |
 | errors_20n: 20 nA with 1 nA rms injected noise | 0 chip errors | 0 at all five corners | postamp extracted | chips20n |
 | errors_2u: 2 uA | 0 chip errors | 0 at all five corners | postamp extracted | chips2u |
-| pwd_200n: pulse-width distortion at 200 nA | at most 15% of a chip | 8.03% (ff_cold), 4.83% at tt | postamp extracted | chips200n |
-| noise: input-referred, 1 kHz to 2 MHz | at most 1 nA rms | 0.816 nA (ff_hot), 0.699 at tt | postamp extracted | noise |
-| offset: residual, input-referred, 3 sigma | within 3 nA | 1.25 nA over 30 samples (tt) | postamp extracted | offset |
+| pwd_200n: pulse-width distortion at 200 nA | at most 15% of a chip | 7.86% (ss_cold), 4.80% at tt | postamp extracted | chips200n |
+| noise: input-referred, 1 kHz to 2 MHz | at most 1 nA rms | 0.817 nA (ff_hot), 0.701 at tt | postamp extracted | noise |
+| offset: residual, input-referred, 3 sigma of 30 samples at each corner | within 3 nA | 3.62 nA (ff_hot), missed; 1.58 to 2.90 nA elsewhere | postamp extracted | offset |
 | supply: bench bias current included | at most 40 uA | 34.8 uA (tt) | postamp extracted | chips200n |
-| settle: both loops after power-up, 20 nA | at most 150 us | 137.4 us (ss_hot), 91.6 to 129.1 elsewhere | postamp extracted | chips20n |
-| tia_pm: TIA at 0, 0.3 and 1.8 uA of DC light | at least 45 deg | 67.3 deg (ff_cold) | postamp extracted | stability |
+| settle: both loops after power-up, 20 nA | at most 150 us | 123.6 us (tt), 95.5 to 121.5 elsewhere | postamp extracted | chips20n |
+| tia_pm: TIA with 0, 0.3 and 1.8 uA of DC current through R_f | at least 45 deg | 65.5 deg (ff_cold) | postamp extracted | stability |
 | loop1_pm, loop2_pm: replica-bias loops | at least 45 deg | 54.7 deg (ss_cold) and 54.0 deg (ff_cold) | postamp extracted | stability |
 | postamp_loop_pm: both loops, postamp alone | at least 45 deg | 54.5 deg (ss_cold) | postamp extracted | postamp_loops |
 | DRC (KLayout deck and Magic) and LVS of the postamp | clean, match | clean, match | layout | signoff/postamp.toml |
-| ber_model: model BER at 20 nA | at most 1e-10 | 10^-8.64 (ff_hot) and 10^-9.95 (ff_cold), missed; 10^-25.7 at tt | model from block benches, postamp extracted | model |
-| model_agreement: model against the transistors, pwd at 200 nA, tt | within 4% of a chip | 4.49% (model 9.31% against 4.83%), missed | model against the chain, postamp extracted | model |
+| ber_model: model BER at 20 nA | at most 1e-10 | 10^-7.00 (ff_hot) and 10^-8.51 (ff_cold), missed; 10^-23.3 at tt | model from block benches, postamp extracted | model |
+| model_agreement: model against the transistors, pwd at 200 nA, tt | within 4% of a chip | 4.53% (model 9.32% against 4.80%), missed | model against the chain, postamp extracted | model |
 | errors_10n (stretch): 10 nA with noise | 0 chip errors | 0 at all five corners | postamp extracted | chips10n |
-| errors_2mchip (stretch): 20 nA at 2 Mchip/s | 0 chip errors | 190 at every corner, missed | postamp extracted | chips2m |
+| errors_2mchip (stretch): 20 nA at 2 Mchip/s | 0 chip errors | 193 (ss_hot), 190 elsewhere, missed | postamp extracted | chips2m |
 | glitches: CHIP pulses shorter than half a chip, 20 nA with noise | 0 | 0 at all five corners | postamp extracted | chips20n |
 | supply_step: 20 nA with a 50 mV supply step of 1 us edges | 0 chip errors | 0 at all five corners | postamp extracted | supply_step |
 | startup: self-biased nodes after a 1 us and a 1 ms ramp | within 10 mV | 2.95 mV (ss_hot) | postamp extracted | startup |
-| settle_2u: as settle at 2 uA, against the controls' own periodic ripple | at most 150 us | 139.1 us (ff_hot) | postamp extracted | chips2u |
-| settle_200n: the same at 200 nA | at most 150 us | no figure at ss_hot, missed; 92.1 to 146.6 us elsewhere | postamp extracted | chips200n |
-| out_levels: OUT's levels beyond the comparator's trip points, 20 nA | at least 0 mV | 62.8 mV over 30 samples (tt) | postamp extracted | out_levels |
-| ber_model_tt: model BER at 20 nA, tt alone | at most 1e-10 | 10^-25.7 | model from block benches, postamp extracted | model |
-| offset_corners: residual offset at 3 sigma, 30 samples at each corner | within 3 nA | 3.55 nA (ff_hot), missed; 1.19 to 2.73 nA elsewhere | postamp extracted | model |
+| settle_2u: as settle at 2 uA, against the controls' own periodic ripple | at most 150 us | 148.6 us (ss_hot) | postamp extracted | chips2u |
+| settle_200n: the same at 200 nA | at most 150 us | no figure at ss_hot, missed | postamp extracted | chips200n |
+| out_levels: OUT's levels beyond the comparator's trip points, 20 nA | at least 0 mV | 65.4 mV over 30 samples (tt) | postamp extracted | out_levels |
+| ber_model_tt: model BER at 20 nA, tt alone | at most 1e-10 | 10^-23.3 | model from block benches, postamp extracted | model |
+| background_2u: 2 uA over 1 uA of steady background, with noise | 0 chip errors | 0 at all five corners | postamp extracted | background2u |
+| background_pwd: pulse-width distortion at 200 nA over 1 uA of background | at most 15% of a chip | 7.13% (ff_cold), 4.59% at tt | postamp extracted | background200n |
+| background_20n: 20 nA over 0.2 uA of background, shot and loop noise injected | 0 chip errors | 0 at all five corners | postamp extracted | background20n |
+| drift_20n: 20 nA with the background rising 0.1 nA/us from power-up | 0 chip errors | 0 at all five corners | postamp extracted | drift20n |
+| ambient_pm: ambient loops at 0.5, 1 and 4 uA, within and after the power-up window | at least 45 deg | 79.3 deg (ff_cold) | postamp extracted | stability |
 
 The five corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, 0 and 70 C, high R and C) and ff_cold and ff_hot (1.98 V, 0 and 70 C, low R and C). What is not met stands in signoff/pending, with the notes in doc/failures.
 
 ![Start-up of both loops and the received chips at 20 nA, tt (chips20n, sign-off run, postamp extracted)](plots/chips20n_tt.png)
 
 ![Start-up of both loops and the received chips at 2 uA, tt (chips2u, sign-off run, postamp extracted)](plots/chips2u_tt.png)
+
+## Background light
+
+Each TIA has an ambient loop that sources its grid's steady photocurrent back into its input, so R_f carries the signal and the TIAs stay near rest whatever the background. The loop senses the DC current in R_f as OUT against IN, and a 10 pF integrator to VDD drives a PMOS canceller from VDD into IN. Its OTA pulls the canceller off eight times harder than it pulls it on, so a large signal settles with R_f's current near zero at its minimum and the TIA's diode load never has to take reverse current. With DC light about 90 mV stays across R_f (0.33 uA at tt), and below about 0.35 uA of grid current the canceller is off. While the difference amplifier's power-up window holds its coupling nodes, the loop runs fast and takes up the background; after the window its crossover is 106 to 282 Hz at 4 uA of grid current (stability, sign-off run). In the dark the canceller is off, and the noise row is unchanged. The design and its review are in the note on ambient light and in the design review.
+
+A direct background b puts 2b on the lit grid, which also collects the diffusion tail, and b on the dark grid. The receiver is specified over this range:
+
+| Pattern | Background, direct | Result (worst corner) | Row |
+|---|---|---|---|
+| 2 uA pp | 1 uA steady | 0 chip errors at every corner | background_2u |
+| 200 nA pp | 1 uA steady | pulse-width distortion 7.13% (ff_cold) | background_pwd |
+| 20 nA pp | 0.2 uA steady, with the grids' shot noise and the loops' noise | 0 chip errors at every corner | background_20n |
+| 20 nA pp | rising 0.1 nA/us from power-up | 0 chip errors at every corner | drift_20n |
+
+All of these carry 1 nA rms of injected noise on the lit grid (sign-off run, postamp extracted). At 20 nA the background is limited by the grids' own shot noise: 3 uA of grid current, 1 uA of direct background, carries 1.39 nA rms over 2 MHz, more than the noise row allows the whole chain.
+
+The sensitivity against background below is an estimate. The chain's own noise comes from .noise with the background's DC on both grids (noise bench, sign-off run), the grids' shot noise is 2 q I over 1 kHz to 2 MHz, and the amplitude for a BER of 1e-10 uses the model's eye and offset at the same corner (model bench, sign-off run): i_pp = 2 (6.4 sigma + offset) / eye. The chain's noise first falls with background, because the TIAs then run with forward current in R_f and more gain.
+
+| Background, direct | Chain noise, tt | Shot noise | Total, tt | 20 nA at 1e-10, tt | Total, ff_hot | 20 nA at 1e-10, ff_hot |
+|---|---|---|---|---|---|---|
+| 0 | 0.701 nA | 0 | 0.701 nA | 14.2 nA | 0.817 nA | 22.2 nA |
+| 0.2 uA | 0.645 nA | 0.620 nA | 0.895 nA | 17.0 nA | 0.963 nA | 24.3 nA |
+| 0.5 uA | 0.771 nA | 0.980 nA | 1.247 nA | 22.1 nA | 1.307 nA | 29.4 nA |
+| 1 uA | 0.902 nA | 1.386 nA | 1.654 nA | 28.0 nA | 1.712 nA | 35.3 nA |
+
+At ff_hot the residual offset under mismatch, 4.47 nA in the model, sets most of the amplitude, as it does without background (signoff/pending).
+
+A fast change of background costs chips. We ran the 200 nA pattern with 1 nA rms of noise while the direct background stepped by 0.5 uA within 10 us at 200 us (`make datasheet-runs`, postamp extracted). No limit is set for this yet.
+
+| Change | Chips lost | Reception back after the change began | Run |
+|---|---|---|---|
+| 0 to 0.5 uA | 5 to 9 | 13 us (tt, ff_cold, ff_hot) to 19 us (ss_cold, ss_hot) | background_rise |
+| 0.5 uA to 0 | 17 to 29 | 51 us (ff_cold) to 137 us (ss_cold) | background_fall |
+
+When the background rises, the TIAs carry the step as forward current, the lit grid twice as much as the dark grid, and the difference passes the coupling as a step of 0.5 uA that the coupling and loop 1's high-pass take out within about two of their time constants. The ambient loops then take up the new background over milliseconds, below the high-pass corners. When the background falls, the cancellers keep sourcing the old background for a while and the TIAs must take reverse current, which their diode loads do not allow, so the low chips are lost until each OTA has pulled its canceller back, which its stronger pull-up does within 51 to 137 us.
 
 ## System model
 
@@ -69,38 +109,41 @@ The model (downlink/model.py) predicts the BER at 20 nA and the pulse-width dist
 - The small-signal chain is the product of the measured responses of the TIA, the difference amplifier and each of the postamp's eight stages, interpolated in log frequency. Below 100 kHz it follows the loops' closed-loop peaking (2.1 times the 500 kHz value at sense1 near 31 kHz), which first-order corners miss.
 - The eye is the worst sampled value of the Manchester PRBS7 at 20 nA through that chain, with the detector's tail reaching OUT through the least CMRR of the difference amplifier with either sign. It is sampled at the chip centres after the latency of the model's own CHIP and taken over half the amplitude. It is referred to the input by the chain's 500 kHz transimpedance, like the noise and offset, so it can exceed 1 where the chain has more gain below 500 kHz.
 - Sigma is in_noise_wide_na, the noise bench's input-referred noise from 1 kHz to 100 MHz, with the comparator's own noise added in quadrature.
-- The offset is the spread of the 30 mismatch samples at 3 sigma, plus the corner's offset without mismatch, plus the farther trip point of the comparator from OUT's rest, each referred to the input and each by its magnitude. The offset row takes its samples at tt alone. The model takes them at every corner, because its bench can simulate only the corner that it is given.
+- The offset is the spread of the 30 mismatch samples at 3 sigma, plus the corner's offset without mismatch, plus the farther trip point of the comparator from OUT's rest, each referred to the input and each by its magnitude. The model takes the offset row's samples at every corner, as the row now does.
 - BER = Q((i_pp / 2 x eye - offset) / sigma).
 - For the pulse-width distortion every postamp stage is held within the limits that postamp_swing measures, and each loop's closed-loop shaping 1/(1 + T), from the loop gain of postamp_loop, acts after its stage limits. The error of sense2 without mismatch is added at sense2, and CHIP is decided with the comparator's trip points and delays and scored by the same measurement as the transistors.
 
 | Corner | Transimpedance to OUT | Eye at 20 nA | Sigma | Offset (3 sigma spread, without mismatch) | log10 BER at 20 nA | Model pwd at 200 nA | Transistors' pwd at 200 nA |
 |---|---|---|---|---|---|---|---|
-| tt | 391 Mohm | 0.883 | 0.701 nA | 1.43 nA (1.16, 0.07) | -25.7 | 9.31% | 4.83% |
-| ss_cold | 610 Mohm | 1.036 | 0.616 nA | 2.44 nA (1.91, 0.35) | -37.5 | 16.5% | 7.62% |
-| ss_hot | 640 Mohm | 1.013 | 0.675 nA | 1.60 nA (1.16, 0.27) | -36.2 | 12.7% | 7.28% |
-| ff_cold | 176 Mohm | 0.807 | 0.780 nA | 3.12 nA (2.34, 0.50) | -9.95 | 7.06% | 8.03% |
-| ff_hot | 180 Mohm | 0.874 | 0.819 nA | 3.93 nA (2.92, 0.78) | -8.64 | 5.56% | 5.08% |
+| tt | 391 Mohm | 0.883 | 0.702 nA | 1.78 nA (1.51, 0.07) | -23.3 | 9.32% | 4.80% |
+| ss_cold | 609 Mohm | 1.037 | 0.620 nA | 2.99 nA (2.45, 0.35) | -32.2 | 16.5% | 7.86% |
+| ss_hot | 640 Mohm | 1.013 | 0.677 nA | 1.79 nA (1.35, 0.27) | -34.5 | 12.7% | 7.12% |
+| ff_cold | 176 Mohm | 0.807 | 0.781 nA | 3.53 nA (2.75, 0.50) | -8.51 | 7.07% | 7.14% |
+| ff_hot | 180 Mohm | 0.874 | 0.820 nA | 4.47 nA (3.46, 0.78) | -7.00 | 5.57% | 4.80% |
 
-Figures are from the model bench of the sign-off run (model), the transistors' pulse-width distortion from chips200n of the same run (postamp extracted). The BER misses 1e-10 at both fast corners because the residual offset there, referred to the input, is two to three times that at tt (note on the residual offset at the fast corners). The offset row, at tt alone, does not show it. At 200 nA the chain limits from LS1 onwards, and the model's pulse-width distortion is 4.49% of a chip from the transistors' at tt, over the 4% allowed. Its limits and loops are simpler than the circuit's, and at the slow corners it reads about twice the transistors' figure (note on the model's pulse-width distortion).
+Figures are from the model bench of the sign-off run (model), the transistors' pulse-width distortion from chips200n of the same run (postamp extracted). The BER misses 1e-10 at both fast corners because the residual offset there, referred to the input, is two to three times that at tt (note on the residual offset at the fast corners). The offset row now takes its 30 samples at every corner and shows the same miss (3.62 nA at ff_hot). The 30 samples differ from those of the last release although the seeds are the same, because the ambient loops' devices draw their own mismatch first, so the spread at tt reads 1.51 nA where it read 1.16. At 200 nA the chain limits from LS1 onwards, and the model's pulse-width distortion is 4.53% of a chip from the transistors' at tt, over the 4% allowed. Its limits and loops are simpler than the circuit's, and at the slow corners it reads about twice the transistors' figure (note on the model's pulse-width distortion).
 
 ![Transfer of the chain from the model and from the transistors, and the input-referred noise density, tt (model bench, sign-off run, postamp extracted)](plots/transfer_noise_tt.png)
 
 ![Model BER against amplitude at each corner, with the transistors' chip-error runs at 10 and 20 nA marked (model bench and chips10n, chips20n of the sign-off run, postamp extracted)](plots/ber_model.png)
 
-The transistors' runs at 10 and 20 nA carry 1 nA rms of injected noise, more than the receiver's own 0.70 to 0.82 nA, and received all 254 chips at every corner. With no mismatch in those runs, they show the eye, not the offset that the model adds.
+The transistors' runs at 10 and 20 nA carry 1 nA rms of seeded noise, more than the receiver's own 0.70 to 0.82 nA, measured at 0.976 to 0.978 nA in each run, and received all 254 chips at every corner. With no mismatch in those runs, they show the eye, not the offset that the model adds. The runs before this release injected trrandom, which in a full chip deck changed only at other sources' breakpoints and carried no noise to speak of (note on chip benches without their injected noise).
 
 ## Blocks
 
-These are each block's figures at tt from its block bench (`signoff sim signoff/downlink.toml BENCH --corner tt`), with the block loaded as stated in the bench. The postamp's figures are from its extracted layout, the others from the schematics.
+These are each block's figures at tt from its block bench (`signoff sim signoff/downlink.toml BENCH --corner tt`), with the block loaded as stated in the bench. The postamp's figures are from its extracted layout, the others from the schematics. The TIA's were taken again with its ambient loop, the others are as in the last release.
 
 | Block | Figure | Value at tt | Bench |
 |---|---|---|---|
 | sdl_bias | NB | 0.60 V | tia_op |
-| sdl_tia | supply current | 4.71 uA | tia_op |
+| sdl_tia | supply current, with the ambient loop's slow tail | 4.73 uA | tia_op |
 | | rest level below VDD | 0.96 V | tia_op |
 | | R_f, transimpedance (low frequency, 500 kHz) | 269 kohm, 206.4 kohm, 205.8 kohm | tia_op, tia_ac |
-| | bandwidth, 100 fF load | 6.6 MHz, no peaking | tia_ac |
-| | rise of OUT at 1.8 uA | 0.45 V | tia_op |
+| | bandwidth, 100 fF load | 6.23 MHz, no peaking | tia_ac |
+| | rise of OUT at 1.8 uA, canceller held off | 0.45 V | tia_op |
+| | R_f's drop with 4 uA of DC light, ambient loop on | 92.6 mV | tia_op |
+| | canceller gate at 4 uA, in the dark | 0.64 V, 1.80 V | tia_op |
+| | ambient loop crossover after the window at 4 uA, least margin | 188 Hz, 80.1 deg | stability |
 | | own input noise, 1 kHz to 2 MHz (R_f alone) | 0.43 nA (0.37 nA) | tia_noise |
 | sdl_diffamp | supply current | 5.23 uA | diffamp_ac |
 | | differential gain, bandwidth | 6.87, 2.12 MHz | diffamp_ac |
@@ -126,9 +169,11 @@ These are each block's figures at tt from its block bench (`signoff sim signoff/
 | | delay from 0.05 V to REF + 50 mV, 30 ns edges, rise and fall | 23.7 ns, 25.2 ns | comparator_tran |
 | | input-referred noise at the trip point | 0.24 mV rms | comparator_noise |
 
-The hysteresis is 125 times the comparator's own input noise. The noise that the front end brings to the comparator input is larger than the hysteresis in the dark, where the chain runs at its full gain, but it is band-limited by the difference amplifier to about 2 MHz and moves edges rather than adding crossings. The glitch row, with 1 nA rms injected at the input at 20 nA, counts no pulse shorter than half a chip at any corner (chips20n).
+The hysteresis is 125 times the comparator's own input noise. With light, the noise that reaches the comparator is small against OUT's swing, and the glitch row, with 1 nA rms injected at 20 nA, counts no pulse shorter than half a chip at any corner (chips20n, sign-off run).
 
-At 20 nA, OUT's lit level lies 85 to 102 mV above REF and its dark level 93 to 181 mV below it over 30 mismatch samples at tt, and the least margin of those levels beyond the comparator's trip points is 62.8 mV (out_levels, sign-off run, postamp extracted). The last stage's clamp is set about 130 mV under its set-point, so OUT no longer falls toward VSS. In the dark, though, OUT rests only 27 mV under REF at ff_hot, and with mismatch CHIP rested high without light in up to 6 of 30 samples (ff_hot, schematic, in the review of the drawn postamp's changes). No row scores the dark yet, and the item is open.
+In the dark, though, the chain runs at its full gain, and the input noise reaches the comparator far above its hysteresis. With no light and 1 nA rms of seeded noise at the input, CHIP made 192 to 218 transitions in 254 us and was high 34.5 to 41.5% of the time at the five corners (dark, `make datasheet-runs`, postamp extracted). CHIP therefore carries noise, not a steady level, whenever no data arrives, and a decoder downstream would take it for data. A signal detect that holds CHIP low and says when data is present is not built yet.
+
+At 20 nA, OUT's lit level lies 85 to 100 mV above REF and its dark level 111 to 176 mV below it over 30 mismatch samples at tt, and the least margin of those levels beyond the comparator's trip points is 65.4 mV (out_levels, sign-off run, postamp extracted). The last stage's clamp is set about 130 mV under its set-point, so OUT no longer falls toward VSS. In the dark, though, OUT rests only 27 mV under REF at ff_hot, and with mismatch CHIP rested high without light in up to 6 of 30 samples (ff_hot, schematic, in the review of the drawn postamp's changes). No row scores the dark yet, and the item is open with the signal detect.
 
 The gain from IN to OUT is 49.0 dB with the postamp extracted, short of the 60 dB that the receiver architecture asks so that 10 nA limits. The stretch row at 10 nA still reads 0 chip errors at every corner. At 2 Mchip/s CHIP does not follow at any corner with the postamp extracted (190 chip errors, chips2m); the drawn wire roughly halves the bandwidth of every gain stage (postamp_gain at tt, extracted against the schematic: 4.0 to 5.8 MHz against 7.8 to 10.9 MHz for G1a to G1c, G2a and the last stage), and we have not yet checked which stage sets the limit.
 
@@ -159,8 +204,8 @@ The rows run from the bottom: loop 1 capacitors, resistors, NMOS, PMOS and loop 
 The architecture is the SML receiver of "Design of an integrated optical receiver in a standard CMOS process" (Sections III-A to III-C), traded here for power. The rate falls by 155 and the supply current by about 400, so every stage moves from strong to weak inversion at a few microamperes, and the supply falls from 3.3 to 1.8 V.
 
 - Clock and data recovery (Section IV of that paper) is dropped. A continuous-time comparator with hysteresis replaces the clocked decision, and clock recovery will return later on the chip stream.
-- The TIA keeps its single stage with a diode-connected PMOS load, so its open-loop gain is a width ratio. R_f is 270 kohm, the most that leaves the dark TIA room for the 1.8 uA tail of the 2 uA row, because R_f sets most of the noise. 52 fF across R_f keeps the loop stable when DC light cuts the load off.
-- The difference amplifier is the push-pull inverter pair of Section III-B, AC coupled through 5 pF on each side, which Manchester coding allows. At 1.62 V a PMOS and an NMOS gate-source voltage leave no room for the diffusion tail, which arrives as common mode, so the NMOS and PMOS gates of each inverter are coupled and biased apart (2.5 pF each). The two inverters share one PMOS starving source and one NMOS sink from a local beta multiplier, so common mode is rejected ahead of the gain. NMOS diodes limit the gain, and their currents are mirrored into OUT. Replica-biased active resistors hold every gate at its bias inverter's level, and a power-up window ties the gates to their bias for the first 35 to 75 us after a fast supply ramp.
+- The TIA keeps its single stage with a diode-connected PMOS load, so its open-loop gain is a width ratio. An ambient loop in each TIA, new here, sources the grid's steady photocurrent back into IN, because an implant sees daylight and room light through the skin. R_f is 270 kohm, the most that leaves the dark TIA room for the 1.8 uA tail of the 2 uA row, because R_f sets most of the noise. 52 fF across R_f keeps the loop stable when DC light cuts the load off.
+- The difference amplifier is the push-pull inverter pair of Section III-B, AC coupled through 5 pF on each side, which Manchester coding allows. At 1.62 V a PMOS and an NMOS gate-source voltage leave no room for the diffusion tail, which arrives as common mode, so the NMOS and PMOS gates of each inverter are coupled and biased apart (2.5 pF each). The two inverters share one PMOS starving source and one NMOS sink from a local beta multiplier, so common mode is rejected ahead of the gain. NMOS diodes limit the gain, and their currents are mirrored into OUT. Replica-biased active resistors hold every gate at its bias inverter's level, and a power-up window ties the gates to their bias for the first 46 to 80 us after a 10 us supply ramp (diffamp_settle). The ambient loops run fast within the same window.
 - The replica-bias loops move from MHz to about 10 kHz and sense the first gain stage's input, ahead of any limiting, so that their gain and their settling hold from 20 nA to 2 uA. Each loop capacitor returns to a PMOS diode that follows VDD, so a supply step leaves the control devices' gate-source voltages alone.
 - The gain stages are NMOS inputs with PMOS current sources and NMOS diodes, not the current-starved push-pull inverters of Section III-C. A starved inverter whose starving devices are saturated has no low-frequency gain, and four recorded attempts to give it gain at every corner missed 60 dB or the settling row (see the notes on failures). This stays open.
 - The postamp ends at its last limiting stage. OUT is that stage's output and REF the threshold of its replica, and the comparator alone makes CMOS levels. Its hysteresis (about 30 mV) comes from one steered tail unit.
