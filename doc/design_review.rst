@@ -422,7 +422,7 @@ worked cases through them with the kit's models (schematic). Its six faults and 
        7 to 174 nA in the dark.
      - low
      - The offset comes from the unequal mirrors, which are set by current. In the dark the gate
-       rests at VDD - 0.04 V at every corner (tia_op).
+       rests 4 mV under VDD at tt (tia_op, schematic).
      - noise row; startup. Sign-off run: noise 0.817 nA at ff_hot. Under 30 mismatch samples at ff_hot the dark gate rests at 1.974 V or higher (tia_op, schematic).
    * - A5
      - The loop and four new chain rows at five corners take CI past 30 minutes.

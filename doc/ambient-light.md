@@ -18,7 +18,7 @@ The TIA's diode load stops OUT falling more than about 0.1 V below its rest, so 
 |---|---|---|
 | canceller | PMOS, W 40 L 0.5, from VDD through 50 kohm of res_high_po into IN | sources 4 uA, the lit grid's mean at 2 uA pp over 1 uA of background, with its gate at 0.36 V at ss_cold. The resistor flattens its transconductance and takes its noise down |
 | integrator | 10 pF of MIM from the gate node (ambient) to VDD | the gate follows VDD on a supply step, and it starts at VDD, so the canceller starts off |
-| OTA | PMOS pair on IN and OUT, NMOS diodes, an NMOS mirror pulling ambient down, a second one through a PMOS mirror pulling it up, eight times stronger | senses the DC current in R_f as OUT against IN without a replica of the rest level, and drives ambient from 0.1 V to VDD - 0.05 V |
+| OTA | PMOS pair on IN and OUT, NMOS diodes, an NMOS mirror pulling ambient down, a second one through a PMOS mirror pulling it up, eight times stronger | senses the DC current in R_f as OUT against IN without a replica of the rest level, and drives ambient from 0.1 V to within a few millivolts of VDD |
 | slow tail | 13 nA from PB, two PMOS of W 0.5 L 20 in series | slow crossover at most 282 Hz |
 | fast tail | PMOS of W 16 L 1 from PB through a switch on HOLD_B | takes up the background while the difference amplifier's power-up window holds its coupling nodes |
 | diode switches | each OTA diode is a sixteenth of its width while HOLD_B is low | the mirrors pass 16 times more of the pair's current within the window |
