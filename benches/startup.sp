@@ -31,7 +31,7 @@ set reference = $curplot
 
 * FAST RAMP
 * Each ramp is followed by 250 us, past the settle row's 150 us.
-tran 50n 251u
+tran 50n 251u 0 1u
 let worst = 0
 foreach node $nodes
   let error = abs(v($node)[length(v($node)) - 1] - {$reference}.v($node))
@@ -46,7 +46,7 @@ echo "startup_fast_mv = $fast_mv"
 * SLOW RAMP
 alterparam ramp = 1m
 reset
-tran 50n 1250u
+tran 1u 1250u 0 2u
 let worst = 0
 foreach node $nodes
   let error = abs(v($node)[length(v($node)) - 1] - {$reference}.v($node))

@@ -7,6 +7,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -16,6 +17,7 @@ from downlink.waveform import WaveformError, read_columns
 
 ROOT = Path(__file__).resolve().parent.parent
 MISMATCH_SEEDS = range(1, 31)  # the seeds of the offset row's 30 samples
+WORKERS = 4  # ngspice runs at once, each on one thread
 AMPLITUDE = 20e-9
 PWD_AMPLITUDE = 200e-9
 KIT_CELLS = ("sky130_fd_sc_hd__inv_1",)
@@ -195,14 +197,20 @@ def transistor_pwd(folder, vdd):
 
 def run(folder, header_path, netlist_path, corner, vdd):
     setup = (header_path, netlist_path, kit_cells(Path(header_path).read_text()))
-    block = {}
-    for name, (deck, names) in BLOCK_BENCHES.items():
-        block[name] = figures(simulate(deck, folder / name, setup), names, name)
+    # The chain transient, the longest run, goes first.
+    with ThreadPoolExecutor(WORKERS) as pool:
+        transient = pool.submit(simulate, "benches/chips200n.sp", folder / "chips200n", setup) if corner == "tt" else None
+        block_runs = {name: pool.submit(simulate, deck, folder / name, setup)
+                      for name, (deck, names) in BLOCK_BENCHES.items()}
+        nominal = pool.submit(simulate, "benches/offset.sp", folder / "offset", setup)
+        sample_runs = [pool.submit(simulate, "benches/offset.sp", folder / f"offset_sample_{seed}", setup, seed=seed)
+                       for seed in MISMATCH_SEEDS]
+        block = {name: figures(block_runs[name].result(), BLOCK_BENCHES[name][1], name) for name in BLOCK_BENCHES}
+        systematic, sense2_error = offset_of(nominal.result(), "offset")
+        samples = [offset_of(run.result(), f"offset sample {seed}")[0] for seed, run in zip(MISMATCH_SEEDS, sample_runs)]
+        if transient is not None:
+            transient.result()
     chain = chain_from(folder, block)
-
-    systematic, sense2_error = offset_of(simulate("benches/offset.sp", folder / "offset", setup), "offset")
-    samples = [offset_of(simulate("benches/offset.sp", folder / f"offset_sample_{seed}", setup, seed=seed),
-                         f"offset sample {seed}")[0] for seed in MISMATCH_SEEDS]
     mismatch = mismatch_3sigma(samples)
     spread = mismatch_spread(samples)
 
@@ -235,7 +243,6 @@ def run(folder, header_path, netlist_path, corner, vdd):
         "ber_20n_log10": ber,
     }
     if corner == "tt":
-        simulate("benches/chips200n.sp", folder / "chips200n", setup)
         result["pwd_transistors_pct"] = transistor_pwd(folder / "chips200n", vdd) * 100
         result["pwd_agreement_pct"] = abs(result["pwd_model_pct"] - result["pwd_transistors_pct"])
     (folder / "model.json").write_text(json.dumps(result, indent=1) + "\n")
