@@ -87,4 +87,4 @@ The files in tests/cases/ (the light patterns and the seeded noise of each noisy
 
 One chain transient, chips200n at tt with the postamp extracted, took 112 CPU-seconds on this machine with three other runs beside it (`signoff sim signoff/downlink.toml chips200n --corner tt`, user time of its one core), within the 3 CPU-minutes that the architecture allows each. The same run of the receiver before the ambient loops took 98 CPU-seconds beside it. chips20n at tt, with its noise, took 98 CPU-seconds with three other runs beside it. The decks that score chip errors alone take a largest time step of 30 ns, those that measure pulse widths 20 ns, and all take reltol 1e-3. The noise is a pwl() of time in a B source, which sets no breakpoints. As an I source's PWL with a 20 ns step, chips20n took 199 CPU-seconds.
 
-The whole of CI (`.ci/run`) on a fresh clone with an empty HOME took 33 min 6 s of wall time on 8 cores in the run that the results above come from, over the 30 minutes that CI aims at. Inside it the sign-off run of signoff/downlink.toml spent 1663 s on its spec checks and 230 s on its two planted faults, and that of signoff/postamp.toml 34 s on DRC and 21 s on the planted layout fault. With eight runs at once each chain transient takes about 2.5 times its CPU time alone, so CI time follows the sum of the runs' CPU time, and it varies with the machine's load: two earlier runs on this machine, with the same benches but a serial model bench and a finer start-up bench, took 27 min 24 s and 37 min 13 s, and every figure above was the same in all of them. The note on CI past 30 minutes with the background rows says what was done and what it saved.
+The whole of CI (`.ci/run`) on a fresh clone with an empty HOME took 33 min 6 s of wall time on 8 cores in the run that the results above come from, over the 30 minutes that CI aims at. Inside it the sign-off run of signoff/downlink.toml spent 1663 s on its spec checks and 230 s on its two planted faults, and that of signoff/postamp.toml 34 s on DRC and 21 s on the planted layout fault. With eight runs at once each chain transient takes about 2.5 times its CPU time alone, so CI time follows the sum of the runs' CPU time, and it varies with the machine's load: two earlier runs on this machine, with the same benches but a serial model bench and a finer start-up bench, took 27 min 24 s and 37 min 13 s, and every figure above was the same in all of them. A last run, after the README and pending were brought up to date, took 30 min 39 s. The note on CI past 30 minutes with the background rows says what was done and what it saved.
