@@ -5,23 +5,35 @@ noise: input-referred noise in the dark, 1 kHz to 2 MHz
 * Differential test current: drawn from the lit grid only, as the light is.
 Iin 0 pd_lit dc 0 ac 1
 
-* Noise is taken at the input of the last stage, gout2 against setp2.
+* Noise is taken at the input of the last stage, gout2 against gout2b.
 
 .control
-op
+* The loops' high DC gain leaves the solver more than one answer, and a failed start falls
+* back to a transient operating point with a loop out of range. The point is retried at
+* other gmin until both loops sit within 20 mV of their set-points.
+foreach conductance 1e-12 1e-14 1e-15 1e-13 1e-16
+  set gmin = $conductance
+  option gmin=$gmin
+  op
+  let settled = (abs(v(xdut.xpost.sense1) - v(xdut.xpost.sense1b)) lt 0.02) & (abs(v(xdut.xpost.sense2) - v(xdut.xpost.sense2b)) lt 0.02)
+  let settled = settled & (v(xdut.xpost.ctl1) gt 0.1) & (v(xdut.xpost.ctl1) lt v(vdd) - 0.1) & (v(xdut.xpost.ctl2) gt 0.1) & (v(xdut.xpost.ctl2) lt v(vdd) - 0.1)
+  if settled
+    break
+  end
+end
 ac lin 1 500k 500k
-let transimpedance = mag(v(xdut.xpost.gout2) - v(xdut.xpost.setp2))
+let transimpedance = mag(v(xdut.xpost.gout2) - v(xdut.xpost.gout2b))
 let transimpedance_mohm = transimpedance / 1e6
 echo "transimpedance_mohm = $&transimpedance_mohm"
 
-noise v(xdut.xpost.gout2, xdut.xpost.setp2) iin dec 20 1k 2meg
+noise v(xdut.xpost.gout2, xdut.xpost.gout2b) iin dec 20 1k 2meg
 setplot noise2
 let in_noise_na = onoise_total / ac1.transimpedance * 1e9
 echo "in_noise_na = $&in_noise_na"
 
 * Whole bandwidth, for the model: the comparator sees noise above 2 MHz too.
 setplot ac1
-noise v(xdut.xpost.gout2, xdut.xpost.setp2) iin dec 20 1k 100meg
+noise v(xdut.xpost.gout2, xdut.xpost.gout2b) iin dec 20 1k 100meg
 setplot noise4
 let wide_na = onoise_total / ac1.transimpedance * 1e9
 echo "in_noise_wide_na = $&wide_na"
@@ -33,7 +45,7 @@ setplot noise3
 let density = inoise_spectrum
 wrdata noise_density.dat density
 ac dec 20 1k 100meg
-let transimpedance = mag(v(xdut.xpost.gout2) - v(xdut.xpost.setp2))
+let transimpedance = mag(v(xdut.xpost.gout2) - v(xdut.xpost.gout2b))
 wrdata transfer.dat transimpedance
 
 * BACKGROUND
@@ -53,10 +65,19 @@ while index < 3
   let dark = backgrounds[index]
   alter iph_lit dc = $&lit
   alter iph_dark dc = $&dark
-  op
+  foreach conductance 1e-12 1e-14 1e-15 1e-13 1e-16
+    set gmin = $conductance
+    option gmin=$gmin
+    op
+    let settled = (abs(v(xdut.xpost.sense1) - v(xdut.xpost.sense1b)) lt 0.02) & (abs(v(xdut.xpost.sense2) - v(xdut.xpost.sense2b)) lt 0.02)
+    let settled = settled & (v(xdut.xpost.ctl1) gt 0.1) & (v(xdut.xpost.ctl1) lt v(vdd) - 0.1) & (v(xdut.xpost.ctl2) gt 0.1) & (v(xdut.xpost.ctl2) lt v(vdd) - 0.1)
+    if settled
+      break
+    end
+  end
   ac lin 1 500k 500k
-  let const.gain = mag(v(xdut.xpost.gout2) - v(xdut.xpost.setp2))
-  noise v(xdut.xpost.gout2, xdut.xpost.setp2) iin dec 20 1k 2meg 1
+  let const.gain = mag(v(xdut.xpost.gout2) - v(xdut.xpost.gout2b))
+  noise v(xdut.xpost.gout2, xdut.xpost.gout2b) iin dec 20 1k 2meg 1
   * Each .noise adds a plot of spectra and then one of totals, after the four above.
   let totals = 6 + 2 * index
   setplot noise$&totals

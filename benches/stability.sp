@@ -19,6 +19,9 @@ Rpin xdut.xtia_lit.ambient vdd 1
 Rhold xdut.hold_b 0 1e15
 
 .control
+* Every operating point below is retried at other gmin until both postamp loops sit within
+* 20 mV of their set-points, because a failed start falls back to a transient operating point
+* with a loop out of range.
 * Loop state lives in the const plot, which every sweep's plot can see.
 setplot const
 let dc_input = vector(3)
@@ -38,6 +41,16 @@ while case < 11
   if case < 3
     let current = dc_input[case]
     alter iph_lit dc = $&current
+    foreach conductance 1e-12 1e-14 1e-15 1e-13 1e-16
+      set gmin = $conductance
+      option gmin=$gmin
+      op
+      let settled = (abs(v(xdut.xpost.sense1) - v(xdut.xpost.sense1b)) lt 0.02) & (abs(v(xdut.xpost.sense2) - v(xdut.xpost.sense2b)) lt 0.02)
+      let settled = settled & (v(xdut.xpost.ctl1) gt 0.1) & (v(xdut.xpost.ctl1) lt v(vdd) - 0.1) & (v(xdut.xpost.ctl2) gt 0.1) & (v(xdut.xpost.ctl2) lt v(vdd) - 0.1)
+      if settled
+        break
+      end
+    end
     alter @itia_in[acmag] = 1
     alter @itia_out[acmag] = 0
     ac dec 40 1k 1g
@@ -66,13 +79,22 @@ while case < 11
     * A loop pinned at a rail shows only its OTA's output conductance at E, which
     * reads as a healthy integrator, so its margin is left out unless the loop is in range.
     alter iph_lit dc = 0
-    op
+    foreach conductance 1e-12 1e-14 1e-15 1e-13 1e-16
+      set gmin = $conductance
+      option gmin=$gmin
+      op
+      let settled = (abs(v(xdut.xpost.sense1) - v(xdut.xpost.sense1b)) lt 0.02) & (abs(v(xdut.xpost.sense2) - v(xdut.xpost.sense2b)) lt 0.02)
+      let settled = settled & (v(xdut.xpost.ctl1) gt 0.1) & (v(xdut.xpost.ctl1) lt v(vdd) - 0.1) & (v(xdut.xpost.ctl2) gt 0.1) & (v(xdut.xpost.ctl2) lt v(vdd) - 0.1)
+      if settled
+        break
+      end
+    end
     if case = 3
       let control = v(xdut.xpost.ctl1)
-      let error = v(xdut.xpost.sense1) - v(xdut.xpost.setp1)
+      let error = v(xdut.xpost.sense1) - v(xdut.xpost.sense1b)
     else
       let control = v(xdut.xpost.ctl2)
-      let error = v(xdut.xpost.sense2) - v(xdut.xpost.setp2)
+      let error = v(xdut.xpost.sense2) - v(xdut.xpost.sense2b)
     end
     let in_range = (control gt 0.1) & (control lt v(vdd) - 0.1) & (abs(error) lt 0.02)
     let const.loop_in_range[case - 3] = in_range
@@ -100,7 +122,16 @@ while case < 11
     let current = ambient_input[index]
     alter rpin = 1e15
     alter iph_lit dc = $&current
-    op
+    foreach conductance 1e-12 1e-14 1e-15 1e-13 1e-16
+      set gmin = $conductance
+      option gmin=$gmin
+      op
+      let settled = (abs(v(xdut.xpost.sense1) - v(xdut.xpost.sense1b)) lt 0.02) & (abs(v(xdut.xpost.sense2) - v(xdut.xpost.sense2b)) lt 0.02)
+      let settled = settled & (v(xdut.xpost.ctl1) gt 0.1) & (v(xdut.xpost.ctl1) lt v(vdd) - 0.1) & (v(xdut.xpost.ctl2) gt 0.1) & (v(xdut.xpost.ctl2) lt v(vdd) - 0.1)
+      if settled
+        break
+      end
+    end
     let residual = v(xdut.lit) - v(pd_lit)
     let gate = v(xdut.xtia_lit.ambient)
     let in_range = (abs(residual) lt 0.15) & (gate gt 0.1) & (gate lt v(vdd) - 0.1)

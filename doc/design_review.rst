@@ -298,9 +298,11 @@ postamp extracted and the other blocks as schematics.
      - The residual offset at the fast corners reads 3.55 nA at 3 sigma at ff_hot, and the offset
        row took its samples at tt alone.
      - high
-     - The locked offset row now takes its 30 samples at every corner, and offset_corners is gone.
-       The fix belongs to the postamp's redesign.
-     - offset at every corner. Sign-off run: 3.62 nA at ff_hot, missed and open in signoff/pending; 1.58 to 2.90 nA elsewhere.
+     - The locked offset row takes its 30 samples at every corner. The postamp is now made of
+       starved pairs, loop 1 nulls sense1 - sense1b itself, and LS1's differential gain of 3.2
+       puts 3.5 to 5.9 Mohm ahead of G1a, whose inputs are at L 1 um (note on the postamp of
+       starved pairs).
+     - offset at every corner; ber_model. Postamp extracted: 1.79 to 2.50 nA (ff_cold), met.
    * - 21
      - In the dark with real noise CHIP chatters, and the datasheet said the noise moved edges
        rather than adding crossings.
@@ -312,13 +314,17 @@ postamp extracted and the other blocks as schematics.
      - Stages that share their starving devices gain 2.45 to 3.13 at every corner, so the reason
        for keeping class-A stages does not hold.
      - medium
-     - Left to the postamp's redesign.
-     - gain_inverters in signoff/pending.
+     - Every gain stage is such a pair (seven of them), with W 16 and 8 um inputs and 0.6 and
+       0.3 uA starving devices. The replicas are full pairs with their inputs tied to their
+       outputs, and they set the level shifts' common mode.
+     - postamp_gain at every corner; loop rows; offset. gain_inverters left signoff/pending.
    * - 23
      - The drawn wire halves every gain stage's bandwidth and loses the 2 Mchip/s stretch row.
      - medium
-     - Left to the postamp's redrawing.
-     - errors_2mchip (stretch).
+     - The postamp is redrawn: each pair one group in signal order, the filters, OTAs and
+       capacitors above a substrate-tie strip, 276 x 255 um against 556 x 275 um.
+     - errors_2mchip (stretch); wire loads of the extracted netlist, 12 to 26 fF on the pair
+       nodes and OUT and OUTB, 40 to 48 fF on sense1, sense1b, sense2 and sense2b.
    * - 24
      - The supply reached 34.8 uA at tt with the postamp at 13.1 uA, and no block had a share
        for what is still to come.
@@ -329,8 +335,11 @@ postamp extracted and the other blocks as schematics.
    * - 25
      - At 200 nA LS1 limits, loop 1 averages a limited waveform and ctl1 drifts.
      - low
-     - Left to the postamp's redesign.
-     - settle_200n in signoff/pending.
+     - LS1 is a degenerated NMOS pair with split tails, linear over IN's 200 nA swing, and loop 1
+       senses its difference. At 200 nA the loops' figures are now set by the drift of IN after
+       the difference amplifier's power-up window.
+     - settle_200n. Postamp extracted: 134.4 us at tt and 141.9 us at ss_cold; no figure at ss_hot,
+       ff_cold and ff_hot, open in signoff/pending.
    * - 26
      - Netlist comments carried design history and open items, a stale comment in the noise
        bench and no title line in sdl_diffamp.
@@ -360,13 +369,15 @@ postamp extracted and the other blocks as schematics.
    * - 29
      - Sensing after the gain stages contradicts sensing a node that stays linear.
      - high
-     - Left to the postamp's redesign.
+     - Each loop senses ahead of its gain stages: sense1 - sense1b, linear to 200 nA, and
+       sense2 - sense2b after LS2. The stages beyond refer their offset through 3.5 Mohm or more.
      - offset at every corner; settle_200n.
    * - 30
      - The postamp's budget does not close at 9 uA.
      - medium
-     - The postamp is budgeted at 12.5 uA in the note on the supply budget. Its redesign must meet it.
-     - supply at tt.
+     - The postamp is budgeted at 12.5 uA and takes about 11 uA in the dark. The E returns fell
+       from 3.5 to 1.6 uA, with settling shown by the settle rows.
+     - supply at tt. Postamp extracted: 31.1 uA at tt (chips200n), 34.8 uA before.
    * - 31
      - After a 2 uA burst the high-pass corners ring for about 200 us with up to 134 nA
        equivalent, which a rectifying detect would take for data.
@@ -435,3 +446,51 @@ worked cases through them with the kit's models (schematic). Its six faults and 
      - The row takes 0.5, 1 and 4 uA, where the loop regulates at every corner, and prints no
        figure when it does not.
      - ambient_pm. Sign-off run: 79.3 to 80.9 deg over the corners.
+
+Review of the postamp's changed plan
+------------------------------------
+
+The changed part of the plan for the postamp (the note on the postamp of starved pairs) was given,
+with the specification, to one reviewer who had no part in it. It chose its own sizes where the
+plan left them open, built the pairs and level shifts in decks of its own with the real bias,
+TIAs, difference amplifier and comparator (schematic, loops left open) and reported three faults:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by, present result
+   * - P1
+     - LS1 runs out of headroom at ss_cold. At 2 uA IN swings from 0.19 to 0.76 V, an LS1 input
+       needs 0.52 V, so with vr1 near the mean of IN both tails starve, sense1's common mode rises
+       192 mV over setp1 and G1a stops switching; CHIP sat high from 300 to 400 us. At 200 nA IN
+       swings plus and minus 152 to 165 mV, not the plan's 120 mV.
+     - high
+     - LS1 stays an NMOS pair, now at 0.54 uA a tail with W 20 um inputs, and a common-mode
+       pair holds the mean of sense1 and sense1b at setp1 through the PMOS sources, so the
+       sources follow the tails when a tail starves. The 300 kohm between the sources keeps
+       sense1 linear over the 200 nA swing.
+     - errors_2u and settle_2u at every corner; chips2u at ss_cold with the schematic read 0 chip errors.
+   * - P2
+     - The offset budget does not close. The plan's pair has 11 mV of 3 sigma input offset at
+       every corner (30 samples), not 6 to 9 mV, and with the front end's 1.17 Mohm at ff_cold
+       the total is 3.44 nA.
+     - high
+     - LS1 gains 3.2 differentially, so sense1 - sense1b sees 3.5 to 5.9 Mohm. G1a and its replica
+       have inputs at L 1 um, and G1a to G1c diodes of W 2, L 2 um. The differential loop nulls
+       sense1 - sense1b, so neither the replica's nor the OTA's own mismatch is in series with
+       G1a's.
+     - offset at every corner. Postamp extracted: 2.50 nA at ff_cold at most.
+   * - P3
+     - setp1 does not hold sense1's common mode: a difference between LS1's sources and tails
+       moves it by that current times the loads, +44 mV at ss_cold and -63 mV at ff_hot, with
+       16.5 mV sigma of mismatch, past the 125 mV at which a pair at ss_cold stops amplifying.
+     - medium
+     - The common-mode pairs of P1 in both level shifts. In LS2 the pair sets the tails and the
+       sinks are fixed, because with the sinks on the pair a sample at ss_cold latched with cm2
+       near VDD (note on the first cut of the pair postamp).
+     - offset at every corner, whose operating points are kept only with both loops in range.

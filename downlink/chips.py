@@ -258,7 +258,7 @@ def noise_target(text):
     return f"noise_{grid}", target * 1e-9
 
 
-LOOP_COLUMNS = ["ctl1", "ctl2", "sense1", "sense2", "setp1", "setp2"]
+LOOP_COLUMNS = ["ctl1", "ctl2", "sense1", "sense2", "sense1b", "sense2b"]
 PATTERN_CHIPS = 254
 
 
@@ -319,7 +319,7 @@ def main(argv=None):
         print(f"settle: {error}", file=sys.stderr)
         return 1
     controls = {"ctl1": loops["ctl1"], "ctl2": loops["ctl2"]}
-    sensed = {"sense1": (loops["sense1"], loops["setp1"]), "sense2": (loops["sense2"], loops["setp2"])}
+    sensed = {"sense1": (loops["sense1"], loops["sense1b"]), "sense2": (loops["sense2"], loops["sense2b"])}
     figures = []
     if args.settle:
         figures.append(("settle_us", lambda: settle_time(loops["time"], controls, sensed, vdd, SCORE_START, stop)))

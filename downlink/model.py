@@ -15,7 +15,7 @@ PATTERN_CHIPS = chips.PATTERN_CHIPS
 REFERENCE_FREQUENCY = 500e3  # the benches refer noise and offset to the input here
 TAIL_TIME = 1e-6  # the detector's diffusion tail, a first-order low-pass of one chip
 STEP = 2e-9
-STAGES = ("ls1", "g1a", "g1b", "g1c", "ls2", "g2a", "g2b", "g2c")
+STAGES = ("ls1", "g1a", "g1b", "g1c", "ls2", "g2a", "g2b", "g2c", "g3")
 SENSED = {"ls1": 0, "ls2": 1}  # the stage whose output each loop senses, and its loop
 
 

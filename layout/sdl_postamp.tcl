@@ -1,11 +1,5 @@
-# Postamplifier with both replica-bias loops, drawn from the kit's device generators.
-#
-# Rows from the bottom: loop 1 capacitors, resistors, NMOS, PMOS, loop 2 capacitors. A
-# channel of metal3 tracks lies between each pair of rows, a track for each net there, and
-# every pin rises to the channel above its row on metal2 (metal4 for MIM plates), except
-# the top capacitors, which drop to the channel below them. The stages stand in zones from left to right in signal
-# order, so that each net stays within its zone's width. Nets of more than one channel
-# climb on metal4 risers near their pins. Run from the output folder:
+# Postamplifier of starved push-pull pairs with both replica-bias loops, drawn from the kit's
+# device generators. Sizes and nets come from the schematic. Run from the output folder:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc sdl_postamp.tcl
 
 drc off
@@ -15,17 +9,20 @@ cellname create sdl_postamp
 load sdl_postamp
 
 # RULES
-# Widths and pitches in um; every coordinate is rounded to the 5 nm grid.
+# Widths and pitches in um
 set stub_width 0.28
 set plate_stub_width 0.34
 set track_width 0.34
 set track_pitch 0.80
+set track_space 0.50
 set riser_width 0.34
 set riser_space 0.40
 set device_gap 0.50
-set zone_gap 3.0
-set channel_margin 1.5
-set segment 60.0
+set well_gap 2.00
+set row_gap 1.50
+set channel_margin 1.20
+set left 4.5
+set segment 28.0
 
 proc grid {value} {
     return [expr {round($value * 200.0) / 200.0}]
@@ -46,98 +43,6 @@ proc label_at {net x y layer} {
     label $net c $layer
 }
 
-# DEVICE OUTLINES
-# Generated cells are placed by the lower left corner of their fixed outline. A pin is
-# {net x y layer}; layer m1 leaves on metal2, m4 on metal4.
-proc mos_edge {kind} {
-    return [expr {$kind eq "p" ? 0.83 : 0.785}]
-}
-
-# A resistor is an even snake of segments about 60 um long, whose length is chosen so that the
-# extracted snake equals the schematic's l: Magic reads nx * (l + 0.13) - 4.29 um.
-proc resistor_shape {total} {
-    global segment
-    set nx [expr {max(2, 2 * round($total / (2 * $segment)))}]
-    set l [expr {round((($total + 4.29) / $nx - 0.13) * 100) / 100.0}]
-    return [list $nx $l]
-}
-
-proc outline {kind size} {
-    switch $kind {
-        n - p {
-            lassign $size w l
-            return [list [expr {$l + 1.43}] [expr {$w + 2 * [mos_edge $kind]}]]
-        }
-        r {
-            lassign [resistor_shape [lindex $size 0]] nx l
-            return [list [expr {2 * (($nx - 1) * 0.415 + 0.74)}] [expr {$l + 1.13}]]
-        }
-        c {
-            # A MIM plate keeps 1.34 um from the next cap's bottom plate (capm.11).
-            lassign $size w l
-            return [list [expr {$w + 2.86}] [expr {$l + 0.4}]]
-        }
-    }
-}
-
-# PLACEMENT AND PINS
-# Each entry: name kind size nets. Kind n or p is {w l} with nets d g s b, r is {l} with
-# nets a b sub, c is {w l} with nets top bottom. Dummies have every pin on their rail.
-proc place {entry x y direction} {
-    lassign $entry name kind size nets
-    box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
-    switch $kind {
-        n - p {
-            lassign $size w l
-            lassign $nets drain gate source bulk
-            set device [expr {$kind eq "n" ? "nfet_01v8" : "pfet_01v8"}]
-            magic::gencell sky130::sky130_fd_pr__$device $name w $w l $l nf 1 viagt 100
-            set edge [mos_edge $kind]
-            set cx [expr {$x + $l / 2.0 + 0.715}]
-            set cy [expr {$y + $w / 2.0 + $edge}]
-            set side [expr {$l / 2.0 + 0.19}]
-            return [list \
-                [list $source [expr {$cx - $side}] $cy m1] \
-                [list $gate $cx [expr {$cy + $w / 2.0 + 0.275}] m1] \
-                [list $drain [expr {$cx + $side}] $cy m1] \
-                [list $bulk [expr {$cx + $l / 2.0 + 0.62}] [expr {$cy + $w / 2.0 + $edge}] m1]]
-        }
-        r {
-            lassign [resistor_shape [lindex $size 0]] nx l
-            magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name l $l nx $nx snake 1 viagt 100
-            lassign $nets first second bulk
-            set half_width [expr {($nx - 1) * 0.415 + 0.74}]
-            set cx [expr {$x + $half_width}]
-            set end [expr {($nx - 1) * 0.415}]
-            set foot [expr {$y + 0.565}]
-
-            # Both ends of an even snake sit at its foot; an mcon lifts each to metal1.
-            foreach xe [list [expr {$cx - $end}] [expr {$cx + $end}]] {
-                square mcon $xe [expr {$foot + 0.45}] 0.17
-                paint_box metal1 [expr {$xe - 0.16}] [expr {$foot + 0.25}] [expr {$xe + 0.16}] [expr {$foot + 1.85}]
-            }
-            return [list \
-                [list $first [expr {$cx - $end}] [expr {$foot + 1.6}] m1] \
-                [list $second [expr {$cx + $end}] [expr {$foot + 1.6}] m1] \
-                [list $bulk [expr {$cx + $half_width - 0.3}] [expr {$y + $l + 1.13}] m1]]
-        }
-        c {
-            lassign $size w l
-            magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l
-            lassign $nets top bottom
-            if {$direction eq "up"} {
-                return [list \
-                    [list $top [expr {$x + $w / 2.0 + 0.2}] [expr {$y + $l - 0.3}] m4] \
-                    [list $bottom [expr {$x + $w + 1.6}] [expr {$y + $l}] m4]]
-            }
-            return [list \
-                [list $top [expr {$x + $w / 2.0 + 0.2}] [expr {$y + 0.7}] m4] \
-                [list $bottom [expr {$x + $w + 1.6}] [expr {$y + 0.4}] m4]]
-        }
-    }
-}
-
-# VIAS
 proc via12 {x y} {
     square metal1 $x $y 0.32
     square via1 $x $y 0.26
@@ -151,478 +56,532 @@ proc via34 {x y} {
     square via3 $x $y 0.32
 }
 
-# ZONES
-# Signal order from left to right: loop 1 level shift and control, first gain stage with
-# its replica, loop 2 level shift and second gain stage with its replica, last stage with
-# its replica and the clamp biases, then the two loop OTAs, whose nets are slow. The first gain stage and its
-# replica alternate unit by unit, and each OTA pair is split into two fingers a side in the
-# order A B B A. Both groups have dummies at the ends.
-set zones {
-    {
-        {
-            {XR1LA r 491 {da1 cm1 VSS}} {XR1LB r 651 {sense1 cm1 VSS}}
-            {XV1RC r 851 {VDD source1 VSS}} {XV1RV r 601 {vr1 diode1 VSS}}
-        } {
-            {XL1A1 n {20 0.5} {da1 IN tail1a VSS}} {XL1B1 n {10 0.5} {sense1 vr1 tail1a VSS}}
-            {XL1A2 n {10 0.5} {da1 IN tail1b VSS}} {XL1B2 n {20 0.5} {sense1 vr1 tail1b VSS}}
-            {XL1SA n {4 4} {tail1a NB VSS VSS}} {XL1SB n {4 4} {tail1b NB VSS VSS}}
-            {XL1C n {7 1} {cm1 cm1 VSS VSS}} {XV1D n {20 0.5} {diode1 diode1 VSS VSS}}
-        } {
-            {XL1PA p {8 3} {da1 PB VDD VDD}} {XL1PB p {8 3} {sense1 PB VDD VDD}}
-            {XL1PC p {8 6} {cm1 PB VDD VDD}}
-            {XV1C p {4 1} {vr1 ctl1 source1 VDD}} {XV1P p {4 16} {vr1 PB VDD VDD}}
+# SCHEMATIC
+# A name listed more than once below is drawn as that many equal fingers, or for a MIM
+# capacitor as its m units.
+set sizes [dict create]
+set wiring [dict create]
+set file [open [file join [file dirname [info script]] .. ip sdl_postamp.spice]]
+foreach line [split [read $file] \n] {
+    set words [regexp -all -inline {\S+} [lindex [split $line ";"] 0]]
+    set model [lsearch $words sky130_fd_pr__*]
+    if {![string match X* [lindex $words 0]] || $model < 0} {
+        continue
+    }
+    set values [dict create w 0.35 m 1]
+    foreach word [lrange $words $model end] {
+        if {[regexp {^(\w+)=([\d.]+)$} $word -> key value]} {
+            dict set values [string tolower $key] $value
         }
-    } {
-        {
-            {XF1A r 501 {sense1 filt1a VSS}} {XF1B r 501 {filt1a filt1b VSS}}
-            {XF1C r 501 {filt1b filt1c VSS}} {XF1D r 501 {filt1c filt1 VSS}}
-        } {
-            {DN1 n {5.6 1} {VSS VSS VSS VSS}}
-            {XG1A1N n {5.6 1} {n1a sense1 VSS VSS}} {XR1AN n {5.6 1} {setp1 setp1 VSS VSS}}
-            {XG1A2N n {5.6 1} {n1a sense1 VSS VSS}} {XR1BN n {5.6 1} {setp1 setp1 VSS VSS}}
-            {XG1A3N n {5.6 1} {n1a sense1 VSS VSS}} {XR1CN n {5.6 1} {setp1 setp1 VSS VSS}}
-            {DN2 n {5.6 1} {VSS VSS VSS VSS}}
-            {DN3 n {1.61 2} {VSS VSS VSS VSS}}
-            {XG1A1D n {1.61 2} {n1a n1a VSS VSS}} {XR1AD n {1.61 2} {setp1 setp1 VSS VSS}}
-            {XG1A2D n {1.61 2} {n1a n1a VSS VSS}} {XR1BD n {1.61 2} {setp1 setp1 VSS VSS}}
-            {XG1A3D n {1.61 2} {n1a n1a VSS VSS}} {XR1CD n {1.61 2} {setp1 setp1 VSS VSS}}
-            {DN4 n {1.61 2} {VSS VSS VSS VSS}}
-            {XG1BN n {4.2 1} {n1b n1a VSS VSS}} {XG1BD n {3.22 2} {n1b n1b VSS VSS}}
-            {XG1BC n {0.42 0.5} {VDD vclamp n1b VSS}}
-            {XG1CN n {4.2 1} {gout1 n1b VSS VSS}} {XG1CD n {3.22 2} {gout1 gout1 VSS VSS}}
-            {XG1CC n {0.42 0.5} {VDD vclamp gout1 VSS}}
-        } {
-            {DP1 p {8 6} {VDD VDD VDD VDD}}
-            {XG1A1P p {8 6} {n1a PB VDD VDD}} {XR1AP p {8 6} {setp1 PB VDD VDD}}
-            {XG1A2P p {8 6} {n1a PB VDD VDD}} {XR1BP p {8 6} {setp1 PB VDD VDD}}
-            {XG1A3P p {8 6} {n1a PB VDD VDD}} {XR1CP p {8 6} {setp1 PB VDD VDD}}
-            {DP2 p {8 6} {VDD VDD VDD VDD}}
-            {XG1BP p {8 6} {n1b PB VDD VDD}} {XG1CP p {8 6} {gout1 PB VDD VDD}}
+    }
+    regexp {nfet|pfet|res|cap} [lindex $words $model] kind
+    dict set sizes [lindex $words 0] [list [dict get {nfet n pfet p res r cap c} $kind] \
+        [dict get $values w] [dict get $values l] [dict get $values m]]
+    dict set wiring [lindex $words 0] [lrange $words 1 [expr {$model - 1}]]
+}
+close $file
+
+# DEVICES
+# An entry is an instance name, {name nets} to draw it with its pins on those nets in that
+# order, or {gap width}.
+proc shape {entry} {
+    global sizes fingers
+    lassign [dict get $sizes [lindex $entry 0]] kind w l
+    if {$kind in {n p}} {
+        set w [expr {$w / [dict get $fingers [lindex $entry 0]]}]
+    }
+    return [list $kind $w $l]
+}
+
+proc nets {entry} {
+    global wiring
+    if {[llength $entry] > 1} {
+        return [lindex $entry 1]
+    }
+    return [dict get $wiring $entry]
+}
+
+proc mos_edge {kind} {
+    return [expr {$kind eq "p" ? 0.83 : 0.785}]
+}
+
+# Magic reads a snake of nx segments of length l as nx * (l + 0.13) - 4.29 um, so l is chosen
+# to make that the schematic's length.
+proc resistor_shape {total} {
+    global segment
+    set nx [expr {2 * int(ceil($total / (2 * $segment)))}]
+    set l [expr {round((($total + 4.29) / $nx - 0.13) * 100) / 100.0}]
+    return [list $nx $l]
+}
+
+# Outline from lower left corner
+proc outline {entry} {
+    if {[lindex $entry 0] eq "gap"} {
+        return [list [lindex $entry 1] 0]
+    }
+    lassign [shape $entry] kind w l
+    switch $kind {
+        n - p {
+            return [list [expr {$l + 1.43}] [expr {$w + 2 * [mos_edge $kind]}]]
         }
-    } {
-        {
-            {XL2R r 120 {source2a source2b VSS}}
-            {XR2LA r 401 {da2 cm2 VSS}} {XR2LB r 501 {sense2 cm2 VSS}}
-            {XV2RC r 1201 {VDD source2 VSS}} {XV2RV r 2001 {vr2 VSS VSS}}
-        } {
-            {XL2SA n {4 10} {da2 NB VSS VSS}} {XL2SB n {4 10} {sense2 NB VSS VSS}}
-            {XL2C n {9 1} {cm2 cm2 VSS VSS}}
-            {XG2AN n {5 1} {n2a sense2 VSS VSS}} {XG2AD n {2 1} {n2a n2a VSS VSS}}
-            {XG2AC n {0.42 0.5} {VDD vclamp n2a VSS}}
-            {XR2N n {5 1} {setp2 setp2 VSS VSS}} {XR2D n {2 1} {setp2 setp2 VSS VSS}}
-            {XR2C n {0.42 0.5} {VDD vclamp setp2 VSS}}
-            {XG2BN n {5 1} {gout2 n2a VSS VSS}} {XG2BD n {2 1} {gout2 gout2 VSS VSS}}
-            {XG2BC n {0.42 0.5} {VDD vclamp gout2 VSS}}
-        } {
-            {XL2A p {8 0.5} {da2 gout1 source2a VDD}} {XL2B p {8 0.5} {sense2 vr2 source2b VDD}}
-            {XL2TA p {8 5} {source2a PB VDD VDD}} {XL2TB p {8 5} {source2b PB VDD VDD}}
-            {XL2PC p {8 12} {cm2 PB VDD VDD}}
-            {XV2C p {4 1} {vr2 ctl2 source2 VDD}} {XV2P p {8 16} {vr2 PB VDD VDD}}
-            {XG2AP p {16 12} {n2a PB VDD VDD}} {XR2P p {16 12} {setp2 PB VDD VDD}}
-            {XG2BP p {16 12} {gout2 PB VDD VDD}}
+        r {
+            lassign [resistor_shape $l] nx l
+            return [list [expr {2 * (($nx - 1) * 0.415 + 0.74)}] [expr {$l + 1.13}]]
         }
-    } {
-        {
-            {XF2A r 501 {sense2 filt2a VSS}} {XF2B r 501 {filt2a filt2b VSS}}
-            {XF2C r 501 {filt2b filt2c VSS}} {XF2D r 501 {filt2c filt2 VSS}}
-        } {
-            {XG3AN n {8 1} {OUT gout2 VSS VSS}} {XG3AD n {1 1} {OUT OUT VSS VSS}}
-            {XG3AC n {0.42 0.5} {VDD vclamp_last OUT VSS}}
-            {XG3BN n {8 1} {OUT gout2 VSS VSS}} {XG3BD n {1 1} {OUT OUT VSS VSS}}
-            {XG3BC n {0.42 0.5} {VDD vclamp_last OUT VSS}}
-            {XR3AN n {8 1} {REF REF VSS VSS}} {XR3AD n {1 1} {REF REF VSS VSS}}
-            {XR3AC n {0.42 0.5} {VDD vclamp_last REF VSS}}
-            {XR3BN n {8 1} {REF REF VSS VSS}} {XR3BD n {1 1} {REF REF VSS VSS}}
-            {XR3BC n {0.42 0.5} {VDD vclamp_last REF VSS}}
-            {XKD n {8.4 0.5} {vclamp vclamp clampref VSS}}
-            {XKGN n {2.5 1} {clampref clampref VSS VSS}} {XKGD n {1 1} {clampref clampref VSS VSS}}
-            {XKGC n {0.42 0.5} {VDD vclamp clampref VSS}}
-            {XK3D n {8.4 0.5} {vclamp_last vclamp_last clampref_last VSS}}
-            {XK3GN n {4 1} {clampref_last clampref_last VSS VSS}} {XK3GD n {0.5 1} {clampref_last clampref_last VSS VSS}}
-            {XK3GC n {0.42 0.5} {VDD vclamp_last clampref_last VSS}}
-            {XPLN n {4 2} {pb_last NB VSS VSS}}
-        } {
-            {XG3AP p {16 12} {OUT pb_last VDD VDD}} {XG3BP p {16 12} {OUT pb_last VDD VDD}}
-            {XR3AP p {16 12} {REF pb_last VDD VDD}} {XR3BP p {16 12} {REF pb_last VDD VDD}}
-            {XKP p {8 16} {vclamp PB VDD VDD}} {XKGP p {8 12} {clampref PB VDD VDD}}
-            {XK3P p {8 16} {vclamp_last pb_last VDD VDD}} {XK3GP p {8 12} {clampref_last pb_last VDD VDD}}
-            {XPLP p {8 2} {pb_last pb_last VDD VDD}}
-        }
-    } {
-        {
-            {XO1RM r 3001 {mirror1a VSS VSS}} {XO1RN r 3001 {mirror1b VSS VSS}}
-        } {
-            {XO1M n {2 20} {omirror1 omirror1 mirror1a VSS}} {XO1N n {2 20} {ctl1 omirror1 mirror1b VSS}}
-            {XB1S n {13 4} {ebase1 NB VSS VSS}}
-        } {
-            {XO1T p {1.6 16} {otail1 PB VDD VDD}}
-            {DP3 p {20 10} {VDD VDD VDD VDD}}
-            {XO1A1 p {20 10} {omirror1 setp1 otail1 VDD}} {XO1B1 p {20 10} {ctl1 filt1 otail1 VDD}}
-            {XO1B2 p {20 10} {ctl1 filt1 otail1 VDD}} {XO1A2 p {20 10} {omirror1 setp1 otail1 VDD}}
-            {DP4 p {20 10} {VDD VDD VDD VDD}}
-            {XB1D p {4 1.5} {ebase1 ebase1 VDD VDD}}
-        }
-    } {
-        {
-            {XO2RM r 3001 {mirror2a VSS VSS}} {XO2RN r 3001 {mirror2b VSS VSS}}
-        } {
-            {XO2M n {2 20} {omirror2 omirror2 mirror2a VSS}} {XO2N n {2 20} {ctl2 omirror2 mirror2b VSS}}
-            {XB2S n {10 4} {ebase2 NB VSS VSS}}
-        } {
-            {XO2T p {5.5 16} {otail2 PB VDD VDD}}
-            {DP5 p {20 10} {VDD VDD VDD VDD}}
-            {XO2A1 p {20 10} {omirror2 setp2 otail2 VDD}} {XO2B1 p {20 10} {ctl2 filt2 otail2 VDD}}
-            {XO2B2 p {20 10} {ctl2 filt2 otail2 VDD}} {XO2A2 p {20 10} {omirror2 setp2 otail2 VDD}}
-            {DP6 p {20 10} {VDD VDD VDD VDD}}
-            {XB2D p {8 2} {ebase2 ebase2 VDD VDD}}
+        c {
+            # A MIM plate keeps 1.34 um from the next cap's bottom plate (capm.11).
+            return [list [expr {$w + 2.86}] [expr {$l + 0.4}]]
         }
     }
 }
 
-# CAPACITOR ROWS
-# Loop 1 along the bottom, loop 2 along the top, each under or over the zones it serves.
-set bottom_caps {
-    {XV1F1 c {22.2 22.2} {vr1 VSS}} {XV1F2 c {22.2 22.2} {vr1 VSS}}
-    {XF1 c {12 12} {filt1 VSS}}
-    {XE1A1 c {22.2 22.2} {ctl1 ebase1}} {XE1A2 c {22.2 22.2} {ctl1 ebase1}}
-    {XE1B1 c {22.2 22.2} {ctl1 ebase1}} {XE1B2 c {22.2 22.2} {ctl1 ebase1}}
-    {XE1C1 c {22.2 22.2} {ctl1 ebase1}} {XE1C2 c {22.2 22.2} {ctl1 ebase1}}
-    {XE1D1 c {22.2 22.2} {ctl1 ebase1}} {XE1D2 c {22.2 22.2} {ctl1 ebase1}}
-    {XE1E1 c {22.2 22.2} {ctl1 ebase1}} {XE1E2 c {22.2 22.2} {ctl1 ebase1}}
-    {XB1C c {22.4 22.4} {VDD ebase1}}
-    {XKF c {10 10} {vclamp VSS}}
-    {XK3F c {10 10} {vclamp_last VSS}}
-}
-set top_caps {
-    {XPLC1 c {27.9 27.9} {VDD pb_last}} {XPLC2 c {27.9 27.9} {VDD pb_last}}
-    {XPLC3 c {27.9 27.9} {VDD pb_last}} {XPLC4 c {27.9 27.9} {VDD pb_last}}
-    {XB2C c {22.4 22.4} {VDD ebase2}}
-    {XV2F c {15 15} {vr2 VSS}}
-    {XF21 c {22.2 22.2} {filt2 VSS}} {XF22 c {22.2 22.2} {filt2 VSS}}
-    {XE2A1 c {22.2 22.2} {ctl2 ebase2}} {XE2A2 c {22.2 22.2} {ctl2 ebase2}}
-    {XE2B1 c {22.2 22.2} {ctl2 ebase2}} {XE2B2 c {22.2 22.2} {ctl2 ebase2}}
-    {XE2C1 c {22.2 22.2} {ctl2 ebase2}} {XE2C2 c {22.2 22.2} {ctl2 ebase2}}
-    {XE2D1 c {22.2 22.2} {ctl2 ebase2}} {XE2D2 c {22.2 22.2} {ctl2 ebase2}}
-    {XE2E1 c {22.2 22.2} {ctl2 ebase2}} {XE2E2 c {22.2 22.2} {ctl2 ebase2}}
+# PINS
+# A pin is {net x y layer}. Resistors and capacitors always face the channel below their row.
+# NMOS bodies in a row that faces up get no pin: a rail ties their guard rings to VSS.
+proc pins {entry x y direction} {
+    set nets [nets $entry]
+    lassign [shape $entry] kind w l
+    set reach [expr {$direction eq "up" ? 1 : -1}]
+    switch $kind {
+        n - p {
+            lassign $nets drain gate source bulk
+            set edge [mos_edge $kind]
+            set gate_x [expr {$x + $l / 2.0 + 0.715}]
+            set side [expr {$l / 2.0 + 0.19}]
+            set middle [expr {$y + $w / 2.0 + $edge}]
+            set contact [expr {$middle + $reach * ($w / 2.0 - 0.16)}]
+            set found [list [list $source [expr {$gate_x - $side}] $contact m1] \
+                [list $gate $gate_x [expr {$middle + $reach * ($w / 2.0 + 0.275)}] m1] \
+                [list $drain [expr {$gate_x + $side}] $contact m1]]
+            if {$kind eq "p" || $reach < 0} {
+                lappend found [list $bulk [expr {$gate_x + $l / 2.0 + 0.62}] [expr {$middle + $reach * ($w / 2.0 + $edge)}] m1]
+            }
+            return $found
+        }
+        r {
+            lassign [resistor_shape $l] nx
+            set span [expr {($nx - 1) * 0.83}]
+            return [list [list [lindex $nets 0] [expr {$x + 0.74}] [expr {$y + 2.165}] m1] \
+                [list [lindex $nets 1] [expr {$x + 0.74 + $span}] [expr {$y + 2.165}] m1] \
+                [list VSS [expr {$x + 1.18 + $span}] $y m1]]
+        }
+        c {
+            return [list [list [lindex $nets 0] [expr {$x + $w / 2.0 + 0.2}] [expr {$y + 0.7}] m4] \
+                [list [lindex $nets 1] [expr {$x + $w + 1.6}] [expr {$y + 0.4}] m4]]
+        }
+    }
 }
 
-# TRACK ORDER
-# Bottom to top in every channel. OUT runs between the supplies, and REF away from OUT and
-# gout2. The loop filters, the E plates and the control nodes sit above a VSS guard track,
-# away from the stage outputs.
-set order {
-    VSS OUT VDD NB PB IN da1 sense1 tail1a tail1b cm1 n1a n1b gout1 vclamp clampref
-    vclamp_last clampref_last
-    da2 sense2 source2a source2b cm2 n2a gout2 pb_last REF setp1 setp2
-    omirror1 omirror2 mirror1a mirror1b mirror2a mirror2b otail1 otail2
-    source1 source2 diode1 filt1a filt1b filt1c filt2a filt2b filt2c
-    guard vr1 vr2 filt1 filt2 ctl1 ebase1 ctl2 ebase2
+# The generator reuses an instance of the same name, so each finger gets a name of its own.
+proc draw {entry x y direction} {
+    global drawn
+    set name [lindex $entry 0]
+    if {[dict incr drawn $name] > 1} {
+        set name ${name}_[dict get $drawn $name]
+    }
+    lassign [shape $entry] kind w l
+    box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    switch $kind {
+        n - p {
+            set device [expr {$kind eq "n" ? "nfet_01v8" : "pfet_01v8"}]
+            set ring [expr {$direction eq "up" ? "viagt" : "viagb"}]
+            magic::gencell sky130::sky130_fd_pr__$device $name w $w l $l nf 1 $ring 100
+        }
+        r {
+            # Metal1 on both snake ends
+            lassign [resistor_shape $l] nx l
+            magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name l $l nx $nx snake 1 viagb 100
+            foreach end [list [expr {$x + 0.74}] [expr {$x + 0.74 + ($nx - 1) * 0.83}]] {
+                square mcon $end [expr {$y + 1.015}] 0.17
+                paint_box metal1 [expr {$end - 0.16}] [expr {$y + 0.815}] [expr {$end + 0.16}] [expr {$y + 2.415}]
+            }
+        }
+        c {
+            magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l
+        }
+    }
 }
-set quiet {vr1 vr2 filt1 filt2 ctl1 ebase1 ctl2 ebase2}
 
-# ROWS AND CHANNELS
-# A row is {direction entries}, with entries placed at their own x. Channel k lies between
-# rows k and k + 1; a row that rises uses the channel above it, one that drops the one below.
-set left 6.0
-set output_zone 3
-set output_gap 4.0
-set zone_x {}
+# PAIRS
+# Every other pair is turned end for end, so that each net between two pairs spans one zone.
+proc pair {stage {turned 0}} {
+    set nmos [list X${stage}1D X${stage}1N X${stage}S X${stage}2N X${stage}2D]
+    set pmos [list X${stage}1P X${stage}2P X${stage}T]
+    if {$turned} {
+        return [list [lreverse $nmos] [lreverse $pmos]]
+    }
+    return [list $nmos $pmos]
+}
+
+# FAST ZONES
+# NMOS under PMOS, in signal order
+set zones [list {
+    {XC1A XC1S XC1B XL1SA XL1SB XL1A XL1B XL1B XL1A XL1A XL1B XL1B XL1A}
+    {XV1P XV1C XC1D XL1PB XL1PA}
+} [pair R1] [pair G1A] [pair G1B 1] [pair G1C] {
+    {XB2E XT2B XL2SB XC2A XC2S XC2B XL2SA XT2A}
+    {XL2TB XL2B XL2A XL2TA XB2Q XC2D}
+} [pair R2] [pair G2A] [pair G2B 1] [pair G2C] [pair G3 1]]
+
+# SLOW ROWS
+# Each row is {devices capacitors}, the capacitors a band along its foot over the resistors.
+# A gap in a band leaves a corridor for risers, which cannot cross a MIM plate.
+set slow_rows {
+    {
+        {{XR1LB {cm1 sense1}} XF1A {XF1E {filtb1a sense1b}} XR1LA XL1R
+         XL2R {XR2LB {cm2 sense2}} XF2A {XF2E {filtb2a sense2b}} XR2LA}
+        {XF1 XF1N XV1F XV1F {gap 8} XF2 XF2N}
+    } {
+        {XO1T XO1A XO1B XO1B XO1A XB1D
+         XB2P XO2A XO2B XO2B XO2A XO2T
+         XV1D XV1D XB1S XB2D XV1RC XF1D XF1H}
+        {XB1C XB1C XB1C XB1C {gap 8} XB2C XB2C XB2C XB2C}
+    } {
+        {XO1RM XO1M XO1N XO1RN}
+        {XE1A XE1A XE1B XE1B {gap 8} XE1C XE1C XE1D XE1D}
+    } {
+        {XO2RM XO2M XO2N XO2RN}
+        {XE1E XE1E XE2E XE2E {gap 8} XE2D XE2D XE2C XE2C}
+    } {
+        {XF1F XF1G XF1B XF1C XF2F XF2G XF2H XF2B XF2C XF2D XV1RV}
+        {XE2A XE2A XE2B XE2B}
+    }
+}
+
+# FINGERS
+# Check against the schematic
+set fingers [dict create]
+foreach entry [concat {*}[concat {*}$zones] {*}[concat {*}$slow_rows]] {
+    if {[lindex $entry 0] ne "gap" && ![dict exists $sizes [lindex $entry 0]]} {
+        error "[lindex $entry 0] is not in the schematic"
+    }
+    dict incr fingers [lindex $entry 0]
+}
+dict for {name size} $sizes {
+    if {![dict exists $fingers $name] || ([lindex $size 0] eq "c" && [dict get $fingers $name] != [lindex $size 3])} {
+        error "$name is not drawn as the schematic has it"
+    }
+}
+
+# PLACEMENT ALONG X
+# Well spacing around PMOS
+proc gap_between {previous entry} {
+    global device_gap well_gap
+    if {$previous eq "" || "gap" in [list [lindex $previous 0] [lindex $entry 0]]} {
+        return 0
+    }
+    set kinds [list [lindex [shape $previous] 0] [lindex [shape $entry] 0]]
+    if {"p" in $kinds && ([lindex $kinds 0] ne [lindex $kinds 1] || [lindex [nets $previous] 3] ne [lindex [nets $entry] 3])} {
+        return $well_gap
+    }
+    return $device_gap
+}
+
+proc spread {entries x direction} {
+    set placed {}
+    set previous {}
+    foreach entry $entries {
+        set x [expr {$x + [gap_between $previous $entry]}]
+        if {[lindex $entry 0] ne "gap"} {
+            lappend placed [list $x $entry $direction]
+        }
+        set x [expr {$x + [lindex [outline $entry] 0]}]
+        set previous $entry
+    }
+    return [list $placed $x]
+}
+
+# Fast rows by zone
+set nmos_row {}
+set pmos_row {}
 set x $left
 foreach zone $zones {
-    if {[llength $zone_x] == $output_zone + 1} {
-        set x [expr {$x + $output_gap}]
-    }
-    lappend zone_x $x
-    set widest 0
-    foreach group $zone {
-        set width 0
-        foreach entry $group {
-            set width [expr {$width + [lindex [outline [lindex $entry 1] [lindex $entry 2]] 0] + $device_gap}]
-        }
-        set widest [expr {max($widest, $width)}]
-    }
-    set x [expr {$x + $widest + $zone_gap}]
+    lassign [spread [lindex $zone 0] $x up] placed nmos_end
+    lappend nmos_row {*}$placed
+    lassign [spread [lindex $zone 1] $x down] placed pmos_end
+    lappend pmos_row {*}$placed
+    set x [expr {max($nmos_end, $pmos_end) + $well_gap}]
 }
-set zone_end $x
+set rows [list $nmos_row $pmos_row]
+set guard_row 2
 
-# OUT and REF leave through the gap after the last stage, which the top capacitors keep clear.
-set lead_low [expr {[lindex $zone_x [expr {$output_zone + 1}]] - $zone_gap - $output_gap}]
-set lead_high [lindex $zone_x [expr {$output_zone + 1}]]
-
-proc spread {entries x {keep_clear {}}} {
-    global device_gap
-    set placed {}
-    foreach entry $entries {
-        set width [lindex [outline [lindex $entry 1] [lindex $entry 2]] 0]
-        if {$keep_clear ne "" && $x < [lindex $keep_clear 1] && $x + $width > [lindex $keep_clear 0]} {
-            set x [lindex $keep_clear 1]
-        }
-        lappend placed [list $x $entry]
-        set x [expr {$x + $width + $device_gap}]
-    }
-    return $placed
+# Slow rows from the left
+foreach row $slow_rows {
+    lappend rows [concat [lindex [spread [lindex $row 0] $left down] 0] [lindex [spread [lindex $row 1] $left down] 0]]
 }
 
-set rows {}
-lappend rows [list up [spread $bottom_caps $left]]
-foreach group {0 1 2} {
-    set placed {}
-    foreach zone $zones start $zone_x {
-        lappend placed {*}[spread [lindex $zone $group] $start]
-    }
-    lappend rows [list up $placed]
-}
-lappend rows [list down [spread $top_caps $left [list $lead_low $lead_high]]]
-
-proc row_nets {row} {
-    set nets {}
-    foreach item [lindex $row 1] {
-        lappend nets {*}[lindex $item 1 3]
-    }
-    return $nets
-}
-
-set channel_count [expr {[llength $rows] - 1}]
-set channel_tracks {}
-for {set k 0} {$k < $channel_count} {incr k} {
-    set nets {}
-    if {[lindex $rows $k 0] eq "up"} {
-        lappend nets {*}[row_nets [lindex $rows $k]]
-    }
-    if {[lindex $rows [expr {$k + 1}] 0] eq "down"} {
-        lappend nets {*}[row_nets [lindex $rows [expr {$k + 1}]]]
-    }
-    set present {}
-    foreach net $order {
-        if {$net eq "guard"} {
-            foreach quiet_net $quiet {
-                if {$quiet_net in $nets} {
-                    lappend present guard
-                    break
-                }
-            }
-        } elseif {$net in $nets} {
-            lappend present $net
-        }
-    }
-    lappend channel_tracks $present
-}
-
-# PLACEMENT
-set y 0.0
-set track_y {}
-set channel_pins {}
-for {set k 0} {$k < $channel_count} {incr k} {
-    lappend track_y [dict create]
-    lappend channel_pins {}
-}
-set right $zone_end
-set k 0
+set right 0
 foreach row $rows {
-    lassign $row direction items
-    set top $y
-    foreach item $items {
-        lassign $item x entry
-        set pins [place $entry $x $y $direction]
-        set channel [expr {$direction eq "up" ? $k : $k - 1}]
-        lset channel_pins $channel [concat [lindex $channel_pins $channel] $pins]
-        set top [expr {max($top, $y + [lindex [outline [lindex $entry 1] [lindex $entry 2]] 1])}]
-        set right [expr {max($right, $x + [lindex [outline [lindex $entry 1] [lindex $entry 2]] 0])}]
+    foreach item $row {
+        set right [expr {max($right, [lindex $item 0] + [lindex [outline [lindex $item 1]] 0])}]
     }
-    if {$k < $channel_count} {
-        set base [expr {$top + $channel_margin + $track_width / 2}]
-        set tracks [dict create]
-        foreach net [lindex $channel_tracks $k] {
-            dict set tracks $net $base
-            set base [expr {$base + $track_pitch}]
-        }
-        lset track_y $k $tracks
-        set y [expr {$base - $track_pitch + $track_width / 2 + $channel_margin}]
-    } else {
-        set y $top
-    }
-    incr k
 }
-set height $y
+set row_height [lmap row $rows {tcl::mathfunc::max 0 {*}[lmap item $row {lindex [outline [lindex $item 1]] 1}]}]
 
+# Align to the facing channel
+proc item_y {item y height} {
+    lassign $item x entry direction
+    if {$direction eq "up"} {
+        return [expr {$y + $height - [lindex [outline $entry] 1]}]
+    }
+    return $y
+}
+
+# CHANNELS
+# Slot 3k is the channel below row k, 3k + 1 the row and 3k + 2 the channel above it.
+set supply_x [dict create VSS [expr {$right + 1.5}] VDD [expr {$right + 2.5}]]
+set lead_x [dict create IN 1.0 NB 2.0 PB 3.0]
+set edge [expr {$right + 4.0}]
+
+# Pins and MIM obstacles
+set slot_pins [dict create]
+set net_slots [dict create]
+set obstacles {}
+set index 0
+foreach row $rows height $row_height {
+    foreach item $row {
+        lassign $item x entry direction
+        set slot [expr {3 * $index + ($direction eq "up" ? 2 : 0)}]
+        foreach pin [pins $entry $x [item_y $item 0 $height] $direction] {
+            dict lappend slot_pins $slot $pin
+            dict lappend net_slots [lindex $pin 0] $slot
+        }
+        if {[lindex [shape $entry] 0] eq "c"} {
+            lappend obstacles [list [expr {$x + 0.39}] [expr {$x + [lindex [outline $entry] 0] - 1.0}] $slot [expr {$slot + 1}]]
+        }
+    }
+    incr index
+}
+
+proc pins_of {net slot} {
+    global slot_pins
+    return [lmap pin [dict get $slot_pins $slot] {expr {[lindex $pin 0] eq $net ? [lindex $pin 1] : [continue]}}]
+}
 
 # RISERS
-# A net of more than one channel climbs on metal4 at the first free place from the median
-# of its pins. Metal4 already holds the MIM plate stubs in the outer channels.
-set taken {}
-for {set k 0} {$k < $channel_count} {incr k} {
-    foreach pin [lindex $channel_pins $k] {
-        lassign $pin net x y layer
-        if {$layer eq "m4"} {
-            set ty [dict get [lindex $track_y $k] $net]
-            lappend taken [list $x [expr {min($y, $ty)}] [expr {max($y, $ty)}]]
-        }
-    }
-}
-
 proc free_at {x low high} {
-    global taken riser_width riser_space
-    foreach segment $taken {
-        lassign $segment sx slow shigh
-        if {abs($x - $sx) < $riser_width + $riser_space && $low < $shigh + 1.0 && $high > $slow - 1.0} {
+    global obstacles riser_width riser_space
+    set clear [expr {$riser_width / 2 + $riser_space}]
+    foreach obstacle $obstacles {
+        lassign $obstacle from to first last
+        if {$x + $clear > $from && $x - $clear < $to && $low <= $last && $high >= $first} {
             return 0
         }
     }
     return 1
 }
 
+# Search from the median
 set riser_x [dict create]
-foreach net $order {
-    if {$net in {VDD VSS guard}} {
+dict for {net slots} $net_slots {
+    set slots [lsort -integer -unique $slots]
+    dict set net_slots $net $slots
+    if {[llength $slots] < 2 || [dict exists $supply_x $net] || [dict exists $lead_x $net]} {
         continue
     }
-    set ys {}
-    set xs {}
-    for {set k 0} {$k < $channel_count} {incr k} {
-        if {[dict exists [lindex $track_y $k] $net]} {
-            lappend ys [dict get [lindex $track_y $k] $net]
-            foreach pin [lindex $channel_pins $k] {
-                if {[lindex $pin 0] eq $net} {
-                    lappend xs [lindex $pin 1]
-                }
-            }
-        }
+    set ends {}
+    foreach slot $slots {
+        set places [pins_of $net $slot]
+        lappend ends [tcl::mathfunc::min {*}$places] [tcl::mathfunc::max {*}$places]
     }
-    if {[llength $ys] < 2} {
-        continue
-    }
-    set xs [lsort -real $xs]
-    set median [lindex $xs [expr {[llength $xs] / 2}]]
-    set low [tcl::mathfunc::min {*}$ys]
-    set high [tcl::mathfunc::max {*}$ys]
-    for {set step 0} {$step < 2000} {incr step} {
+    set ends [lsort -real $ends]
+    set median [expr {([lindex $ends [llength $slots]] + [lindex $ends [llength $slots]-1]) / 2}]
+    for {set step 0} {$step < 4000} {incr step} {
         set x [grid [expr {$median + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * 0.1}]]
-        if {[free_at $x $low $high]} {
+        if {$x > $left && $x < $right && [free_at $x [lindex $slots 0] [lindex $slots end]]} {
             break
         }
     }
+    if {$step == 4000} {
+        error "no room for the riser of $net"
+    }
     dict set riser_x $net $x
-    lappend taken [list $x $low $high]
-    set half [expr {$riser_width / 2}]
-    paint_box metal4 [expr {$x - $half}] [expr {$low - 0.2}] [expr {$x + $half}] [expr {$high + 0.2}]
-    foreach ty $ys {
-        via34 $x $ty
-    }
+    lappend obstacles [list [expr {$x - $riser_width / 2}] [expr {$x + $riser_width / 2}] [lindex $slots 0] [lindex $slots end]]
 }
 
-# PORT LEADS AND SUPPLY RISERS
-# Signal ports leave on metal2 to the top edge, IN, NB and PB beside the first zone and
-# OUT and REF beside the last stage, apart from each other. The supplies climb at the right edge
-# to straps along the bottom and top.
-set bottom_edge -5.0
-set vss_strap -4.0
-set vdd_strap [expr {$height + 2.5}]
-set top_edge [expr {$height + 3.5}]
-set supply_x [dict create VSS [expr {$right + 2.0}] VDD [expr {$right + 3.0}]]
-set width [expr {$right + 4.5}]
-set lead_x [dict create IN 1.5 NB 2.75 PB 4.0 OUT [expr {$lead_low + 1.5}] REF [expr {$lead_high - 1.5}]]
-set lead_channel [dict create]
-dict for {net x} $lead_x {
-    for {set k 0} {$k < $channel_count} {incr k} {
-        if {[dict exists [lindex $track_y $k] $net]} {
-            dict set lead_channel $net $k
+# TRACKS
+# Nets with risers, the stage nodes among them, take the tracks nearest the row, so that their
+# stubs stay short. Nets whose spans do not overlap share a track.
+set slot_tracks [dict create]
+dict for {slot found} $slot_pins {
+    set spans {}
+    foreach net [lsort -unique [lmap pin $found {lindex $pin 0}]] {
+        set places [pins_of $net $slot]
+        foreach table [list $riser_x $supply_x $lead_x] {
+            if {[dict exists $table $net]} {
+                lappend places [dict get $table $net]
+            }
         }
+        if {$net in {OUT OUTB} && $slot == 2} {
+            lappend places $edge
+        }
+        set low [expr {[tcl::mathfunc::min {*}$places] - 0.3}]
+        set high [expr {max([tcl::mathfunc::max {*}$places] + 0.3, $low + 0.8)}]
+        lappend spans [list [expr {![dict exists $riser_x $net]}] $low $high $net]
     }
-}
-
-# TRACKS AND STUBS
-set labelled {}
-set ports {IN OUT REF NB PB VDD VSS}
-for {set k 0} {$k < $channel_count} {incr k} {
-    set tracks [lindex $track_y $k]
-    set pins [lindex $channel_pins $k]
-    set all_xs {}
-    foreach pin $pins {
-        lappend all_xs [lindex $pin 1]
-    }
-    dict for {net ty} $tracks {
-        set xs {}
-        if {$net eq "guard"} {
-            set xs [list [tcl::mathfunc::min {*}$all_xs] [dict get $supply_x VSS]]
-        } else {
-            foreach pin $pins {
-                if {[lindex $pin 0] eq $net} {
-                    lappend xs [lindex $pin 1]
+    set tracks {}
+    set count 0
+    foreach group {0 1} {
+        set ends {}
+        foreach span [lsort -real -index 1 $spans] {
+            lassign $span order low high net
+            if {$order == $group} {
+                set index 0
+                while {$index < [llength $ends] && [lindex $ends $index] + $track_space > $low} {
+                    incr index
                 }
+                lset ends $index $high
+                lappend tracks [list $net [expr {$count + $index}] $low $high]
             }
         }
-        foreach {table key} [list $riser_x $net $supply_x $net] {
-            if {[dict exists $table $key]} {
-                lappend xs [dict get $table $key]
-            }
+        incr count [llength $ends]
+    }
+    if {$slot % 3 == 0} {
+        set tracks [lmap track $tracks {lset track 1 [expr {$count - 1 - [lindex $track 1]}]}]
+    }
+    dict set slot_tracks $slot [list $count $tracks]
+}
+
+# PLACEMENT ALONG Y
+proc lay_channel {slot y} {
+    global slot_tracks track_y channel_margin track_pitch track_width
+    if {![dict exists $slot_tracks $slot]} {
+        return 0
+    }
+    lassign [dict get $slot_tracks $slot] count tracks
+    foreach track $tracks {
+        dict set track_y $slot [lindex $track 0] [expr {$y + $channel_margin + $track_width / 2 + [lindex $track 1] * $track_pitch}]
+    }
+    return [expr {2 * $channel_margin + ($count - 1) * $track_pitch + $track_width}]
+}
+
+set y 0.0
+set row_y {}
+set track_y [dict create]
+for {set index 0} {$index < [llength $rows]} {incr index} {
+    if {$index == $guard_row} {
+        set guard_y [expr {$y + 1.0}]
+        set y [expr {$y + 2.0}]
+    }
+    set y [expr {$y + [lay_channel [expr {3 * $index}] $y]}]
+    lappend row_y $y
+    set y [expr {$y + [lindex $row_height $index]}]
+    set above [lay_channel [expr {3 * $index + 2}] $y]
+    if {$above == 0 && ![dict exists $slot_tracks [expr {3 * $index + 3}]]} {
+        set above $row_gap
+    }
+    set y [expr {$y + $above}]
+}
+set height $y
+
+# DEVICES
+set drawn [dict create]
+foreach row $rows base $row_y tall $row_height {
+    foreach item $row {
+        lassign $item x entry direction
+        draw $entry $x [item_y $item $base $tall] $direction
+    }
+}
+
+# STUBS AND TRACKS
+# Labels for probing
+set ports {IN OUT OUTB NB PB VDD VSS}
+set labelled {}
+dict for {slot found} $slot_pins {
+    set base [lindex $row_y [expr {$slot / 3}]]
+    foreach pin $found {
+        lassign $pin net x y layer
+        set y [expr {$y + $base}]
+        set level [dict get $track_y $slot $net]
+        set reach [expr {$level > $y ? 1 : -1}]
+        if {$layer eq "m1"} {
+            via12 $x $y
+            paint_box metal2 [expr {$x - $stub_width / 2}] [expr {$y - $reach * 0.16}] [expr {$x + $stub_width / 2}] [expr {$level + $reach * 0.2}]
+            via23 $x $level
+        } else {
+            paint_box metal4 [expr {$x - $plate_stub_width / 2}] [expr {$y - $reach * 0.3}] [expr {$x + $plate_stub_width / 2}] [expr {$level + $reach * 0.2}]
+            via34 $x $level
         }
-        if {[dict exists $lead_channel $net] && [dict get $lead_channel $net] == $k} {
-            lappend xs [dict get $lead_x $net]
-        }
-        set low [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
-        set high [expr {max([tcl::mathfunc::max {*}$xs] + 0.3, $low + 0.8)}]
-        paint_box metal3 $low [expr {$ty - $track_width / 2}] $high [expr {$ty + $track_width / 2}]
-        if {$net ne "guard" && $net ni $labelled && $net ni $ports} {
-            label_at $net [expr {$low + 0.2}] $ty metal3
+    }
+    foreach track [lindex [dict get $slot_tracks $slot] 1] {
+        lassign $track net index low high
+        set level [dict get $track_y $slot $net]
+        paint_box metal3 $low [expr {$level - $track_width / 2}] $high [expr {$level + $track_width / 2}]
+        if {$net ni $labelled && $net ni $ports} {
+            label_at $net [expr {$low + 0.2}] $level metal3
             lappend labelled $net
         }
     }
+}
 
-    foreach pin $pins {
-        lassign $pin net x y layer
-        set ty [dict get $tracks $net]
-        set reach [expr {$ty > $y ? 1 : -1}]
-        if {$layer eq "m1"} {
-            via12 $x $y
-            set half [expr {$stub_width / 2}]
-            paint_box metal2 [expr {$x - $half}] [expr {$y - $reach * 0.16}] [expr {$x + $half}] [expr {$ty + $reach * 0.2}]
-            via23 $x $ty
-        } else {
-            set half [expr {$plate_stub_width / 2}]
-            paint_box metal4 [expr {$x - $half}] [expr {$y - $reach * 0.3}] [expr {$x + $half}] [expr {$ty + $reach * 0.2}]
-            via34 $x $ty
-        }
+# RISERS ON METAL4
+dict for {net x} $riser_x {
+    set levels [lmap slot [dict get $net_slots $net] {dict get $track_y $slot $net}]
+    paint_box metal4 [expr {$x - $riser_width / 2}] [expr {[tcl::mathfunc::min {*}$levels] - 0.2}] \
+        [expr {$x + $riser_width / 2}] [expr {[tcl::mathfunc::max {*}$levels] + 0.2}]
+    foreach level $levels {
+        via34 $x $level
     }
 }
 
+# GUARD AND RAIL
+# A substrate tie runs across the block between the fast rows and the filters, OTAs and MIM
+# capacitors. The rail joins the guard rings of the NMOS row along their top edge.
+set rail [expr {[lindex $row_y 0] + [lindex $row_height 0]}]
+paint_box metal1 $left [expr {$rail - 0.115}] [dict get $supply_x VSS] [expr {$rail + 0.115}]
+paint_box psubdiff 0.5 [expr {$guard_y - 0.25}] [expr {$right + 0.5}] [expr {$guard_y + 0.25}]
+paint_box psubdiffcont 0.7 [expr {$guard_y - 0.085}] [expr {$right + 0.3}] [expr {$guard_y + 0.085}]
+paint_box locali 0.6 [expr {$guard_y - 0.15}] [expr {$right + 0.4}] [expr {$guard_y + 0.15}]
+paint_box mcon 0.8 [expr {$guard_y - 0.085}] [expr {$right + 0.2}] [expr {$guard_y + 0.085}]
+paint_box metal1 0.6 [expr {$guard_y - 0.16}] [dict get $supply_x VSS] [expr {$guard_y + 0.16}]
+
 # SUPPLIES
-paint_box metal3 0 [expr {$bottom_edge}] $width [expr {$vss_strap + 1.0}]
-paint_box metal3 0 [expr {$vdd_strap - 1.0}] $width $top_edge
-dict for {net x} $supply_x {
-    set ys [list [expr {$net eq "VSS" ? $vss_strap : $vdd_strap}]]
-    for {set k 0} {$k < $channel_count} {incr k} {
-        foreach track [list $net [expr {$net eq "VSS" ? "guard" : ""}]] {
-            if {[dict exists [lindex $track_y $k] $track]} {
-                lappend ys [dict get [lindex $track_y $k] $track]
-            }
+set bottom -4.5
+set top [expr {$height + 4.5}]
+paint_box metal3 0 $bottom $edge [expr {$bottom + 2.0}]
+paint_box metal3 0 [expr {$top - 2.0}] $edge $top
+set port_at [dict create VSS [list 1.0 [expr {$bottom + 1.0}] metal3] VDD [list 1.0 [expr {$top - 1.0}] metal3]]
+
+# Supply risers and port leads
+dict for {net x} [dict merge $supply_x $lead_x] {
+    set levels [lmap {slot tracks} $track_y {expr {[dict exists $tracks $net] ? [dict get $tracks $net] : [continue]}}]
+    foreach level $levels {
+        via23 $x $level
+    }
+    switch $net {
+        VSS {
+            via12 $x $guard_y
+            via12 $x $rail
+            via23 $x [expr {$bottom + 1.0}]
+            lappend levels $guard_y $rail [expr {$bottom + 1.0}]
+        }
+        VDD {
+            via23 $x [expr {$top - 1.0}]
+            lappend levels [expr {$top - 1.0}]
+        }
+        default {
+            dict set port_at $net [list $x [expr {$bottom + 0.3}] metal2]
+            lappend levels [expr {$bottom + 0.2}]
         }
     }
-    set half [expr {$stub_width / 2}]
-    paint_box metal2 [expr {$x - $half}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
-        [expr {$x + $half}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
-    foreach ty $ys {
-        via23 $x $ty
-    }
+    paint_box metal2 [expr {$x - $stub_width / 2}] [expr {[tcl::mathfunc::min {*}$levels] - 0.2}] \
+        [expr {$x + $stub_width / 2}] [expr {[tcl::mathfunc::max {*}$levels] + 0.2}]
 }
 
 # PORTS
+foreach net {OUT OUTB} {
+    dict set port_at $net [list [expr {$edge - 0.3}] [dict get $track_y 2 $net] metal3]
+}
+
+# Order of the subcircuit
 set index 1
 foreach net $ports {
-    if {$net eq "VSS"} {
-        label_at VSS 1.0 $vss_strap metal3
-    } elseif {$net eq "VDD"} {
-        label_at VDD 1.0 $vdd_strap metal3
-    } else {
-        set x [dict get $lead_x $net]
-        set ty [dict get [lindex $track_y [dict get $lead_channel $net]] $net]
-        paint_box metal2 [expr {$x - $stub_width / 2}] [expr {$ty - 0.2}] [expr {$x + $stub_width / 2}] $top_edge
-        via23 $x $ty
-        label_at $net $x [expr {$top_edge - 0.2}] metal2
-    }
+    label_at $net {*}[dict get $port_at $net]
     port make $index
     incr index
 }
 
+puts "sdl_postamp: [format %.2f $edge] x [format %.2f [expr {$top - $bottom}]] um"
 select top cell
 gds write sdl_postamp
 quit -noprompt

@@ -29,12 +29,12 @@ OPEN = (-1e3, 1e3)  # limits that a test signal never reaches
 
 
 def ideal(tia_bandwidth=None, coupling_corner=None, **changes):
-    stages = (single_pole(280.0),) + (single_pole(1.0),) * 7
+    stages = (single_pole(280.0),) + (single_pole(1.0),) * (len(model.STAGES) - 1)
     zero = np.zeros(FREQUENCY.size, dtype=complex)
     tia = single_pole(200e3, tia_bandwidth) * np.exp(-2j * np.pi * FREQUENCY * DELAY)
     chain = Chain(frequency=FREQUENCY, tia=tia,
                   diffamp=single_pole(7.0, None, coupling_corner), stages=stages, loops=(zero, zero),
-                  swings=(OPEN,) * 8, cmrr_db=300.0, out_rest=0.0, trip_up=1e-6, trip_down=-1e-6,
+                  swings=(OPEN,) * len(model.STAGES), cmrr_db=300.0, out_rest=0.0, trip_up=1e-6, trip_down=-1e-6,
                   rise_delay=0.0, fall_delay=0.0, comparator_noise=0.0)
     return replace(chain, **changes)
 
@@ -97,7 +97,7 @@ def test_transfer_is_the_product_of_the_blocks():
 
 
 def test_an_inverting_chain_gives_no_figure():
-    stages = (-single_pole(280.0),) + (single_pole(1.0),) * 7
+    stages = (-single_pole(280.0),) + (single_pole(1.0),) * (len(model.STAGES) - 1)
     with pytest.raises(ModelError, match="no CHIP edge"):
         model.receive(ideal(tia_bandwidth=2e6, stages=stages), 20e-9)
 
@@ -169,7 +169,7 @@ def test_uneven_limits_before_a_pole_widen_pulses_in_both_orders():
     stages = list(ideal().stages)
     stages[6] = single_pole(1.0, 1 / (2 * np.pi * tau))
     for swing in [(-0.1, 0.3), (-0.3, 0.1)]:
-        swings = (OPEN,) * 5 + (swing, OPEN, OPEN)
+        swings = (OPEN,) * 5 + (swing,) + (OPEN,) * (len(model.STAGES) - 6)
         chain = ideal(stages=tuple(stages), swings=swings)
         assert model.distortion(chain, 200e-9).pwd * model.CHIP_TIME == pytest.approx(tau * math.log(3), rel=0.1)
 
@@ -189,7 +189,7 @@ def test_an_error_at_sense2_narrows_pulses_of_one_level():
 def test_loops_leave_the_small_signal_transfer_alone():
     corner = 10e3
     loop = 2 * np.pi * corner / (2j * np.pi * FREQUENCY)
-    stages = (single_pole(280.0, None, corner),) + (single_pole(1.0),) * 7
+    stages = (single_pole(280.0, None, corner),) + (single_pole(1.0),) * (len(model.STAGES) - 1)
     looped = ideal(tia_bandwidth=2e6, stages=stages, loops=(loop, np.zeros(FREQUENCY.size)))
     _, linear = model.linear_out(looped, 20e-9)
     _, limited = model.limited_out(looped, 20e-9)
@@ -201,8 +201,8 @@ def test_a_loop_around_a_limit_shapes_what_the_limit_leaves():
     # the same, so its pulse widths do not follow the amplitude.
     corner = 20e3
     loop = 2 * np.pi * corner / (2j * np.pi * FREQUENCY)
-    stages = (single_pole(280.0, 3e6, corner),) + (single_pole(1.0),) * 7
-    swings = ((-0.2, 0.2),) + (OPEN,) * 7
+    stages = (single_pole(280.0, 3e6, corner),) + (single_pole(1.0),) * (len(model.STAGES) - 1)
+    swings = ((-0.2, 0.2),) + (OPEN,) * (len(model.STAGES) - 1)
     chain = ideal(tia_bandwidth=2e6, stages=stages, loops=(loop, np.zeros(FREQUENCY.size)), swings=swings)
     assert model.distortion(chain, 2e-6).pwd == pytest.approx(model.distortion(chain, 20e-6).pwd, abs=0.005)
 
@@ -232,7 +232,7 @@ def test_chain_refuses_a_missing_figure():
     with pytest.raises(ModelError):
         ideal(stages=ideal().stages[1:])
     with pytest.raises(ModelError):
-        ideal(swings=((0.1, 0.2),) + (OPEN,) * 7)
+        ideal(swings=((0.1, 0.2),) + (OPEN,) * (len(model.STAGES) - 1))
     with pytest.raises(ModelError):
         ideal(trip_up=-1e-3, trip_down=1e-3)
 

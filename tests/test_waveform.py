@@ -42,7 +42,7 @@ def test_command_prints_figures(tmp_path, capsys):
     loop_time, controls, sensed = loop_waves(70e-6, 90e-6)
     write(tmp_path / "loops.dat", {"time": loop_time, **controls,
                                    "sense1": sensed["sense1"][0], "sense2": sensed["sense2"][0],
-                                   "setp1": sensed["sense1"][1], "setp2": sensed["sense2"][1]})
+                                   "sense1b": sensed["sense1"][1], "sense2b": sensed["sense2"][1]})
     assert chips.main([str(tmp_path), "--vdd", str(VDD), "--pwd", "--settle"]) == 0
     out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert out["chip_errors"] == "0"
@@ -56,7 +56,7 @@ def test_command_leaves_settle_out_for_a_pinned_loop(tmp_path, capsys):
     loop_time, controls, sensed = loop_waves(70e-6, 90e-6, ctl=(1.75, 1.0))
     write(tmp_path / "loops.dat", {"time": loop_time, **controls,
                                    "sense1": sensed["sense1"][0], "sense2": sensed["sense2"][0],
-                                   "setp1": sensed["sense1"][1], "setp2": sensed["sense2"][1]})
+                                   "sense1b": sensed["sense1"][1], "sense2b": sensed["sense2"][1]})
     assert chips.main([str(tmp_path), "--vdd", str(VDD), "--settle"]) == 0
     out = capsys.readouterr().out
     assert "settle_us =" not in out and "not printed" in out

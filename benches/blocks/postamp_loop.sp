@@ -12,9 +12,9 @@ Rsource src in 100k
 Csource in 0 50f
 
 * POSTAMP AND COMPARATOR LOAD
-Xpost in out ref nb pb vdd 0 sdl_postamp
+Xpost in out outb nb pb vdd 0 sdl_postamp
 Cout out 0 15f
-Cref ref 0 15f
+Coutb outb 0 15f
 
 * PROBES
 * A unit AC current into each control node. The OTA output is a current, so the admittance

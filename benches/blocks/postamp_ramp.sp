@@ -15,23 +15,23 @@ Rsource src in 100k
 Csource in 0 50f
 
 * POSTAMP AND COMPARATOR LOAD
-Xpost in out ref nb pb vdd 0 sdl_postamp
+Xpost in out outb nb pb vdd 0 sdl_postamp
 Cout out 0 15f
-Cref ref 0 15f
+Coutb outb 0 15f
 
 .control
 set num_threads=1
-save v(xpost.setp1) v(xpost.setp2) v(ref) v(xpost.cm1) v(xpost.cm2) v(xpost.vclamp) v(xpost.ebase1) v(xpost.ebase2)
+save v(xpost.setp1) v(xpost.setp2) v(outb) v(xpost.cm1) v(xpost.cm2) v(xpost.pload1) v(xpost.ebase1) v(xpost.ebase2)
 
 * operating point with the supply up
 op
 let operating = vector(8)
 let operating[0] = v(xpost.setp1)
 let operating[1] = v(xpost.setp2)
-let operating[2] = v(ref)
+let operating[2] = v(outb)
 let operating[3] = v(xpost.cm1)
 let operating[4] = v(xpost.cm2)
-let operating[5] = v(xpost.vclamp)
+let operating[5] = v(xpost.pload1)
 let operating[6] = v(xpost.ebase1)
 let operating[7] = v(xpost.ebase2)
 set operating_plot = $curplot
@@ -50,10 +50,10 @@ foreach ramp 1u 1m
   end
   meas tran setp1_end find v(xpost.setp1) at=$stop
   meas tran setp2_end find v(xpost.setp2) at=$stop
-  meas tran ref_end find v(ref) at=$stop
+  meas tran ref_end find v(outb) at=$stop
   meas tran cm1_end find v(xpost.cm1) at=$stop
   meas tran cm2_end find v(xpost.cm2) at=$stop
-  meas tran vclamp_end find v(xpost.vclamp) at=$stop
+  meas tran pload1_end find v(xpost.pload1) at=$stop
   meas tran ebase1_end find v(xpost.ebase1) at=$stop
   meas tran ebase2_end find v(xpost.ebase2) at=$stop
   let deviation = vector(8)
@@ -62,7 +62,7 @@ foreach ramp 1u 1m
   let deviation[2] = abs(ref_end - {$operating_plot}.operating[2])
   let deviation[3] = abs(cm1_end - {$operating_plot}.operating[3])
   let deviation[4] = abs(cm2_end - {$operating_plot}.operating[4])
-  let deviation[5] = abs(vclamp_end - {$operating_plot}.operating[5])
+  let deviation[5] = abs(pload1_end - {$operating_plot}.operating[5])
   let deviation[6] = abs(ebase1_end - {$operating_plot}.operating[6])
   let deviation[7] = abs(ebase2_end - {$operating_plot}.operating[7])
   if $ramp eq 1u

@@ -16,15 +16,15 @@ Csource in 0 50f
 
 * POSTAMP AND COMPARATOR LOAD
 Vpost vdd vddpost 0
-Xpost in out ref nb pb vddpost 0 sdl_postamp
+Xpost in out outb nb pb vddpost 0 sdl_postamp
 Cout out 0 15f
-Cref ref 0 15f
+Coutb outb 0 15f
 
 .ic v(xpost.ctl1)=0 v(xpost.ctl2)=0
 
 .control
 set num_threads=1
-save v(xpost.ctl1) v(xpost.ctl2) v(xpost.sense1) v(xpost.sense2) v(xpost.setp1) v(xpost.setp2) i(vpost)
+save v(xpost.ctl1) v(xpost.ctl2) v(xpost.sense1) v(xpost.sense2) v(xpost.sense1b) v(xpost.sense2b) i(vpost)
 foreach a 0.01 0.11
   alterparam amp = $a
   reset
@@ -38,9 +38,9 @@ foreach a 0.01 0.11
   meas tran t1 when distance1=5m cross=last
   meas tran t2 when distance2=5m cross=last
   meas tran sense1_avg avg v(xpost.sense1) from=170u to=200u
-  meas tran setp1_avg avg v(xpost.setp1) from=170u to=200u
+  meas tran sense1b_avg avg v(xpost.sense1b) from=170u to=200u
   meas tran sense2_avg avg v(xpost.sense2) from=170u to=200u
-  meas tran setp2_avg avg v(xpost.setp2) from=170u to=200u
+  meas tran sense2b_avg avg v(xpost.sense2b) from=170u to=200u
   meas tran idd avg i(vpost) from=170u to=200u
   meas tran ctl1_min min v(xpost.ctl1) from=170u to=200u
   meas tran ctl1_max max v(xpost.ctl1) from=170u to=200u
@@ -48,8 +48,8 @@ foreach a 0.01 0.11
   meas tran ctl2_max max v(xpost.ctl2) from=170u to=200u
   let settle1_us = t1*1e6
   let settle2_us = t2*1e6
-  let sense1_err_mv = (sense1_avg - setp1_avg)*1e3
-  let sense2_err_mv = (sense2_avg - setp2_avg)*1e3
+  let sense1_err_mv = (sense1_avg - sense1b_avg)*1e3
+  let sense2_err_mv = (sense2_avg - sense2b_avg)*1e3
   let supply_ua = idd*1e6
   echo amp $a
   print settle1_us settle2_us ctl1_final ctl2_final sense1_err_mv sense2_err_mv supply_ua

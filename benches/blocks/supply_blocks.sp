@@ -20,8 +20,8 @@ Xbias ibias nb pb vdd_bias 0 sdl_bias
 Xtia_lit pd_lit lit nb pb hold_b vdd_lit 0 sdl_tia
 Xtia_dark pd_dark dark nb pb hold_b vdd_dark 0 sdl_tia
 Xdiff lit dark diff nb pb hold_b vdd_diff 0 sdl_diffamp
-Xpost diff post ref nb pb vdd_post 0 sdl_postamp
-Xcomp post ref chip nb pb vdd_comp 0 sdl_comparator
+Xpost diff post outb nb pb vdd_post 0 sdl_postamp
+Xcomp post outb chip nb pb vdd_comp 0 sdl_comparator
 Xload chip 0 0 vdd vdd chip_load sky130_fd_sc_hd__inv_1
 
 .control

@@ -19,10 +19,10 @@ Xdiff inp inn in nb pb hold_b vdd 0 sdl_diffamp
 Cin in 0 20f
 
 * POSTAMP AND COMPARATOR
-Xdut in out ref nb pb vdd 0 sdl_postamp
-Xcomp out ref chip nb pb vdd 0 sdl_comparator
+Xdut in out outb nb pb vdd 0 sdl_postamp
+Xcomp out outb chip nb pb vdd 0 sdl_comparator
 Cout out 0 15f
-Cref ref 0 15f
+Coutb outb 0 15f
 Cchip chip 0 10f
 
 * PROBES
@@ -35,8 +35,8 @@ Iloop2 0 xdut.ctl2 dc 0 ac 0
 op
 let ctl1 = v(xdut.ctl1)
 let ctl2 = v(xdut.ctl2)
-let error1 = v(xdut.sense1) - v(xdut.setp1)
-let error2 = v(xdut.sense2) - v(xdut.setp2)
+let error1 = v(xdut.sense1) - v(xdut.sense1b)
+let error2 = v(xdut.sense2) - v(xdut.sense2b)
 let supply = v(vdd)
 let loop1_in_range = (ctl1 gt 0.1) & (ctl1 lt supply - 0.1) & (abs(error1) lt 0.02)
 let loop2_in_range = (ctl2 gt 0.1) & (ctl2 lt supply - 0.1) & (abs(error2) lt 0.02)

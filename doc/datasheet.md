@@ -27,7 +27,7 @@ The receiver turns the photocurrents of a two-grid SML detector into Manchester 
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/downlink.toml`, run by `.ci/run` on a fresh clone with an empty HOME on this machine, with the postamp extracted from its layout (Magic, capacitance only) and the TIAs, difference amplifier, comparator and bias block as schematics with estimated wire loads. The model rows come from the model bench of the same run, whose block benches use the same netlists. The drawn postamp's own rows come from `signoff run signoff/postamp.toml` in the same CI run. The last rows are our own, from the design review and the model. The table is the README's.
+Every figure below comes from `signoff sim signoff/downlink.toml BENCH` at the five corners on this machine, on the netlists that CI signs off, with the postamp extracted from its layout (Magic, capacitance only) and the TIAs, difference amplifier, comparator and bias block as schematics with estimated wire loads. The model rows come from the model bench, whose block benches use the same netlists. The drawn postamp's own rows come from `signoff run signoff/postamp.toml`. The last rows are our own, from the design review and the model. The table is the README's.
 
 | Row | Limit | Result (worst corner) | Netlist | Bench |
 |---|---|---|---|---|
@@ -35,26 +35,26 @@ Every figure below comes from one `signoff run signoff/downlink.toml`, run by `.
 | receive: the same at every corner | 0 chip errors | 0 at all five corners | postamp extracted | chips200n |
 | errors_20n: 20 nA with 1 nA rms injected noise | 0 chip errors | 0 at all five corners | postamp extracted | chips20n |
 | errors_2u: 2 uA | 0 chip errors | 0 at all five corners | postamp extracted | chips2u |
-| pwd_200n: pulse-width distortion at 200 nA | at most 15% of a chip | 7.86% (ss_cold), 4.80% at tt | postamp extracted | chips200n |
-| noise: input-referred, 1 kHz to 2 MHz | at most 1 nA rms | 0.817 nA (ff_hot), 0.701 at tt | postamp extracted | noise |
-| offset: residual, input-referred, 3 sigma of 30 samples at each corner | within 3 nA | 3.62 nA (ff_hot), missed; 1.58 to 2.90 nA elsewhere | postamp extracted | offset |
-| supply: bench bias current included | at most 40 uA | 34.8 uA (tt) | postamp extracted | chips200n |
-| settle: both loops after power-up, 20 nA | at most 150 us | 123.6 us (tt), 95.5 to 121.5 elsewhere | postamp extracted | chips20n |
+| pwd_200n: pulse-width distortion at 200 nA | at most 15% of a chip | 6.88% (ss_hot), 5.31% at tt | postamp extracted | chips200n |
+| noise: input-referred, 1 kHz to 2 MHz | at most 1 nA rms | 0.738 nA (ff_hot), 0.647 at tt | postamp extracted | noise |
+| offset: residual, input-referred, 3 sigma of 30 samples at each corner | within 3 nA | 2.50 nA (ff_cold), 1.79 to 2.11 nA elsewhere | postamp extracted | offset |
+| supply: bench bias current included | at most 40 uA | 31.1 uA (tt) | postamp extracted | chips200n |
+| settle: both loops after power-up, 20 nA | at most 150 us | 148.1 us (ss_cold), 123.9 to 135.7 elsewhere | postamp extracted | chips20n |
 | tia_pm: TIA with 0, 0.3 and 1.8 uA of DC current through R_f | at least 45 deg | 65.5 deg (ff_cold) | postamp extracted | stability |
-| loop1_pm, loop2_pm: replica-bias loops | at least 45 deg | 54.7 deg (ss_cold) and 54.0 deg (ff_cold) | postamp extracted | stability |
-| postamp_loop_pm: both loops, postamp alone | at least 45 deg | 54.5 deg (ss_cold) | postamp extracted | postamp_loops |
+| loop1_pm, loop2_pm: replica-bias loops | at least 45 deg | 50.3 deg (ff_cold) and 68.4 deg (ss_cold) | postamp extracted | stability |
+| postamp_loop_pm: both loops, postamp alone | at least 45 deg | 51.4 deg (ss_cold) | postamp extracted | postamp_loops |
 | DRC (KLayout deck and Magic) and LVS of the postamp | clean, match | clean, match | layout | signoff/postamp.toml |
-| ber_model: model BER at 20 nA | at most 1e-10 | 10^-7.00 (ff_hot) and 10^-8.51 (ff_cold), missed; 10^-23.3 at tt | model from block benches, postamp extracted | model |
-| model_agreement: model against the transistors, pwd at 200 nA, tt | within 4% of a chip | 4.53% (model 9.32% against 4.80%), missed | model against the chain, postamp extracted | model |
+| ber_model: model BER at 20 nA | at most 1e-10 | 10^-18.8 (ff_cold), 10^-30.2 at tt | model from block benches, postamp extracted | model |
+| model_agreement: model against the transistors, pwd at 200 nA, tt | within 4% of a chip | 0.28% (model 5.03%) | model against the chain, postamp extracted | model |
 | errors_10n (stretch): 10 nA with noise | 0 chip errors | 0 at all five corners | postamp extracted | chips10n |
-| errors_2mchip (stretch): 20 nA at 2 Mchip/s | 0 chip errors | 193 (ss_hot), 190 elsewhere, missed | postamp extracted | chips2m |
+| errors_2mchip (stretch): 20 nA at 2 Mchip/s | 0 chip errors | 189 to 190 at every corner, missed | postamp extracted | chips2m |
 | glitches: CHIP pulses shorter than half a chip, 20 nA with noise | 0 | 0 at all five corners | postamp extracted | chips20n |
 | supply_step: 20 nA with a 50 mV supply step of 1 us edges | 0 chip errors | 0 at all five corners | postamp extracted | supply_step |
-| startup: self-biased nodes after a 1 us and a 1 ms ramp | within 10 mV | 2.95 mV (ss_hot) | postamp extracted | startup |
-| settle_2u: as settle at 2 uA, against the controls' own periodic ripple | at most 150 us | 148.6 us (ss_hot) | postamp extracted | chips2u |
-| settle_200n: the same at 200 nA | at most 150 us | no figure at ss_hot, missed | postamp extracted | chips200n |
-| out_levels: OUT's levels beyond the comparator's trip points, 20 nA | at least 0 mV | 65.4 mV over 30 samples (tt) | postamp extracted | out_levels |
-| ber_model_tt: model BER at 20 nA, tt alone | at most 1e-10 | 10^-23.3 | model from block benches, postamp extracted | model |
+| startup: self-biased nodes after a 1 us and a 1 ms ramp | within 10 mV | 3.00 mV (ss_hot) | postamp extracted | startup |
+| settle_2u: as settle at 2 uA, against the controls' own periodic ripple | at most 150 us | 139.9 us (ss_hot) | postamp extracted | chips2u |
+| settle_200n: the same at 200 nA | at most 150 us | no figure at ss_hot, ff_cold and ff_hot, missed; 134.4 us at tt | postamp extracted | chips200n |
+| out_levels: OUT - OUTB beyond the comparator's trip points, 20 nA | at least 0 mV | 539 mV over 30 samples (tt) | postamp extracted | out_levels |
+| ber_model_tt: model BER at 20 nA, tt alone | at most 1e-10 | 10^-30.2 | model from block benches, postamp extracted | model |
 | background_2u: 2 uA over 1 uA of steady background, with noise | 0 chip errors | 0 at all five corners | postamp extracted | background2u |
 | background_pwd: pulse-width distortion at 200 nA over 1 uA of background | at most 15% of a chip | 7.13% (ff_cold), 4.59% at tt | postamp extracted | background200n |
 | background_20n: 20 nA over 0.2 uA of background, shot and loop noise injected | 0 chip errors | 0 at all five corners | postamp extracted | background20n |
@@ -69,7 +69,7 @@ The five corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, 0 and 70 C, h
 
 ## Background light
 
-Each TIA has an ambient loop that sources its grid's steady photocurrent back into its input, so R_f carries the signal and the TIAs stay near rest whatever the background. The loop senses the DC current in R_f as OUT against IN, and a 10 pF integrator to VDD drives a PMOS canceller from VDD into IN. Its OTA pulls the canceller off eight times harder than it pulls it on, so a large signal settles with R_f's current near zero at its minimum and the TIA's diode load never has to take reverse current. With DC light about 90 mV stays across R_f (0.33 uA at tt), and below about 0.35 uA of grid current the canceller is off. While the difference amplifier's power-up window holds its coupling nodes, the loop runs fast and takes up the background; after the window its crossover is 106 to 282 Hz at 4 uA of grid current (stability, sign-off run). In the dark the canceller is off, and the noise row is unchanged. The design and its review are in the note on ambient light and in the design review.
+Each TIA has an ambient loop that sources its grid's steady photocurrent back into its input, so R_f carries the signal and the TIAs stay near rest whatever the background. The loop senses the DC current in R_f as OUT against IN, and a 10 pF integrator to VDD drives a PMOS canceller from VDD into IN. Its OTA pulls the canceller off eight times harder than it pulls it on, so a large signal settles with R_f's current near zero at its minimum and the TIA's diode load never has to take reverse current. With DC light about 90 mV stays across R_f (0.33 uA at tt), and below about 0.35 uA of grid current the canceller is off. While the difference amplifier's power-up window holds its coupling nodes, the loop runs fast and takes up the background; after the window its crossover is 106 to 282 Hz at 4 uA of grid current (stability, sign-off run of the class-A postamp; the TIAs are unchanged). In the dark the canceller is off, and the noise row is unchanged. The design and its review are in the note on ambient light and in the design review.
 
 A direct background b puts 2b on the lit grid, which also collects the diffusion tail, and b on the dark grid. The receiver is specified over this range:
 
@@ -82,7 +82,7 @@ A direct background b puts 2b on the lit grid, which also collects the diffusion
 
 All of these carry 1 nA rms of injected noise on the lit grid (sign-off run, postamp extracted). At 20 nA the background is limited by the grids' own shot noise: 3 uA of grid current, 1 uA of direct background, carries 1.39 nA rms over 2 MHz, more than the noise row allows the whole chain.
 
-The sensitivity against background below is an estimate. The chain's own noise comes from .noise with the background's DC on both grids (noise bench, sign-off run), the grids' shot noise is 2 q I over 1 kHz to 2 MHz, and the amplitude for a BER of 1e-10 uses the model's eye and offset at the same corner (model bench, sign-off run): i_pp = 2 (6.4 sigma + offset) / eye. The chain's noise first falls with background, because the TIAs then run with forward current in R_f and more gain.
+The sensitivity against background below is an estimate, and it and the table of fast changes after it were taken with the class-A postamp, before the pairs, and not run again. The chain's own noise comes from .noise with the background's DC on both grids (noise bench, sign-off run of the class-A postamp), the grids' shot noise is 2 q I over 1 kHz to 2 MHz, and the amplitude for a BER of 1e-10 uses the model's eye and offset at the same corner (model bench, sign-off run): i_pp = 2 (6.4 sigma + offset) / eye. The chain's noise first falls with background, because the TIAs then run with forward current in R_f and more gain.
 
 | Background, direct | Chain noise, tt | Shot noise | Total, tt | 20 nA at 1e-10, tt | Total, ff_hot | 20 nA at 1e-10, ff_hot |
 |---|---|---|---|---|---|---|
@@ -91,7 +91,7 @@ The sensitivity against background below is an estimate. The chain's own noise c
 | 0.5 uA | 0.771 nA | 0.980 nA | 1.247 nA | 22.1 nA | 1.307 nA | 29.4 nA |
 | 1 uA | 0.902 nA | 1.386 nA | 1.654 nA | 28.0 nA | 1.712 nA | 35.3 nA |
 
-At ff_hot the residual offset under mismatch, 4.47 nA in the model, sets most of the amplitude, as it does without background (signoff/pending).
+At ff_hot the residual offset under mismatch of the class-A postamp, 4.47 nA in the model, set most of the amplitude. With the pairs the model's offset is 2.00 nA at ff_hot and 2.46 nA at ff_cold (model bench, postamp extracted), and the chain's noise with 0.2 uA of background is 0.600 nA at tt and 0.670 nA at ff_hot (noise bench, postamp extracted).
 
 A fast change of background costs chips. We ran the 200 nA pattern with 1 nA rms of noise while the direct background stepped by 0.5 uA within 10 us at 200 us (`make datasheet-runs`, postamp extracted). No limit is set for this yet.
 
@@ -131,7 +131,7 @@ The transistors' runs at 10 and 20 nA carry 1 nA rms of seeded noise, more than 
 
 ## Blocks
 
-These are each block's figures at tt from its block bench (`signoff sim signoff/downlink.toml BENCH --corner tt`), with the block loaded as stated in the bench. The postamp's figures are from its extracted layout, the others from the schematics. The TIA's were taken again with its ambient loop, the others are as in the last release.
+These are each block's figures at tt from its block bench (`signoff sim signoff/downlink.toml BENCH --corner tt`, or the same bench inside the model bench), with the block loaded as stated in the bench. The postamp's figures are from its extracted layout, the others from the schematics. The postamp's were taken again with its pairs, the others are as in the last release.
 
 | Block | Figure | Value at tt | Bench |
 |---|---|---|---|
@@ -153,49 +153,47 @@ These are each block's figures at tt from its block bench (`signoff sim signoff/
 | | gates within 10 mV after power-up | 76.8 us | diffamp_settle |
 | | OUT on a 50 mV supply step, peak | 1.2 mV | diffamp_settle |
 | | OUT at rest | 0.607 V | diffamp_ac |
-| sdl_postamp | supply current, dark | 13.1 uA | postamp_gain |
-| | gain from IN to OUT, 500 kHz | 49.0 dB | postamp_gain |
-| | LS1 gain, bandwidth | 2.46, 1.22 MHz | postamp_gain |
-| | gain stages G1a to G2a and the last stage, bandwidth | 4.0 to 5.8 MHz | postamp_gain |
-| | G2b bandwidth, loaded by the last stage | 2.25 MHz | postamp_gain |
-| | loop 1 crossover, phase margin | 12.5 kHz, 56.4 deg | postamp_loop |
-| | loop 2 crossover, phase margin | 9.0 kHz, 55.9 deg | postamp_loop |
-| | loop 1 high-pass corner at sense1, loop 2 at sense2 | 6.2 kHz, 5.0 kHz | postamp_gain |
-| | limits about rest with 150 mV at 500 kHz on IN: LS1, G1a | -221 and +212 mV, -506 and +78 mV | postamp_swing |
-| | limits about rest: G1b to G2b, OUT | -169 to -78 and +39 to +49 mV, -98 and +158 mV | postamp_swing |
+| sdl_postamp | supply current, dark | 10.9 uA | postamp_gain |
+| | differential gain from IN to OUT - OUTB, 500 kHz | 50.5 dB | postamp_gain |
+| | LS1 gain to sense1 - sense1b, bandwidth | 3.01, 1.04 MHz | postamp_gain |
+| | gain of each pair, G1a to G3 | 1.75 to 2.05 | postamp_gain |
+| | bandwidth of the pairs, G1a to G2c and G3 | 7.4 to 8.0 MHz, 13.6 and 14.7 MHz for G1c and G3 | postamp_gain |
+| | LS2 gain, bandwidth | 1.24, 3.46 MHz | postamp_gain |
+| | loop 1 crossover, phase margin | 12.1 kHz, 52.0 deg | postamp_loop |
+| | loop 2 crossover, phase margin | 7.8 kHz, 70.9 deg | postamp_loop |
+| | loop 1 high-pass corner at sense1, loop 2 at sense2 | 5.7 kHz, 5.3 kHz | postamp_gain |
+| | limits of the difference about rest with 150 mV at 500 kHz on IN: LS1, LS2 | -411 and +361 mV, -209 and +201 mV | postamp_swing |
+| | limits of the difference about rest: the pairs, OUT - OUTB | -656 to -615 and +612 to +655 mV, -572 and +569 mV | postamp_swing |
 | sdl_comparator | supply current, CHIP high, with its own PMOS bias (without sdl_bias) | 3.60 uA | comparator_tran |
-| | hysteresis, centre against REF | 29.95 mV, -0.13 mV | comparator_tran |
-| | centre against REF, 30 mismatch samples | 3.31 mV sigma | comparator_tran |
-| | delay from 0.05 V to REF + 50 mV, 30 ns edges, rise and fall | 23.7 ns, 25.2 ns | comparator_tran |
+| | hysteresis, centre against INN | 29.95 mV, -0.13 mV | comparator_tran |
+| | centre against INN, 30 mismatch samples | 3.31 mV sigma | comparator_tran |
+| | delay from 0.05 V to INN + 50 mV, 30 ns edges, rise and fall | 23.7 ns, 25.2 ns | comparator_tran |
 | | input-referred noise at the trip point | 0.24 mV rms | comparator_noise |
 
-The hysteresis is 125 times the comparator's own input noise. With light, the noise that reaches the comparator is small against OUT's swing, and the glitch row, with 1 nA rms injected at 20 nA, counts no pulse shorter than half a chip at any corner (chips20n, sign-off run).
+The hysteresis is 125 times the comparator's own input noise. With light, the noise that reaches the comparator is small against the swing of OUT - OUTB, and the glitch row, with 1 nA rms injected at 20 nA, counts no pulse shorter than half a chip at any corner (chips20n, postamp extracted).
 
-In the dark, though, the chain runs at its full gain, and the input noise reaches the comparator far above its hysteresis. With no light and 1 nA rms of seeded noise at the input, CHIP made 192 to 218 transitions in 254 us and was high 34.5 to 41.5% of the time at the five corners (dark, `make datasheet-runs`, postamp extracted). CHIP therefore carries noise, not a steady level, whenever no data arrives, and a decoder downstream would take it for data. A signal detect that holds CHIP low and says when data is present is not built yet.
+In the dark, though, the chain runs at its full gain, and the input noise reaches the comparator far above its hysteresis. With no light and 1 nA rms of seeded noise at the input, CHIP made 192 to 218 transitions in 254 us and was high 34.5 to 41.5% of the time at the five corners (dark, `make datasheet-runs`, with the class-A postamp extracted; not run again with the pairs). CHIP therefore carries noise, not a steady level, whenever no data arrives, and a decoder downstream would take it for data. A signal detect that holds CHIP low and says when data is present is not built yet.
 
-At 20 nA, OUT's lit level lies 85 to 100 mV above REF and its dark level 111 to 176 mV below it over 30 mismatch samples at tt, and the least margin of those levels beyond the comparator's trip points is 65.4 mV (out_levels, sign-off run, postamp extracted). The last stage's clamp is set about 130 mV under its set-point, so OUT no longer falls toward VSS. In the dark, though, OUT rests only 27 mV under REF at ff_hot, and with mismatch CHIP rested high without light in up to 6 of 30 samples (ff_hot, schematic, in the review of the drawn postamp's changes). No row scores the dark yet, and the item is open with the signal detect.
+At 20 nA, OUT - OUTB lies at least 539 mV beyond the comparator's trip points on both levels over 30 mismatch samples at tt (out_levels, postamp extracted), because the last pair's difference limits near plus and minus 0.57 V. In the dark, though, OUT - OUTB rests at the chain's residual offset times its gain, and with mismatch CHIP rests high or low by sample. No row scores the dark yet, and the item is open with the signal detect.
 
-The gain from IN to OUT is 49.0 dB with the postamp extracted, short of the 60 dB that the receiver architecture asks so that 10 nA limits. The stretch row at 10 nA still reads 0 chip errors at every corner. At 2 Mchip/s CHIP does not follow at any corner with the postamp extracted (190 chip errors, chips2m); the drawn wire roughly halves the bandwidth of every gain stage (postamp_gain at tt, extracted against the schematic: 4.0 to 5.8 MHz against 7.8 to 10.9 MHz for G1a to G1c, G2a and the last stage), and we have not yet checked which stage sets the limit.
+The gain from IN to OUT - OUTB is 50.5 dB at tt with the postamp extracted (50.5 to 54.0 dB over the corners), short of the 60 dB that the receiver architecture asks so that 10 nA limits. The stretch row at 10 nA still reads 0 chip errors at every corner (chips10n). At 2 Mchip/s CHIP does not follow at any corner (189 to 190 chip errors, chips2m). LS1 is the slowest stage, at 0.94 to 1.19 MHz over the corners against 5.9 to 17 MHz for the pairs (postamp_gain in the model bench), because its 1.2 Mohm loads carry the gate of G1a and 45 fF of wire.
 
 ## Layout of the postamp
 
-The postamp with both loops is drawn by one Magic script, layout/sdl_postamp.tcl (`make layout` writes build/gds/sdl_postamp.gds), from the kit's device generators. The comparator, difference amplifier, TIAs and bias block are not drawn yet and are simulated as schematics with estimated wire loads.
+The postamp with both loops is drawn by one Magic script, layout/sdl_postamp.tcl (`make layout` writes build/gds/sdl_postamp.gds), from the kit's device generators. The script takes each device's size from ip/sdl_postamp.spice and stops if a device of the netlist is not placed. The comparator, difference amplifier, TIAs and bias block are not drawn yet and are simulated as schematics with estimated wire loads.
 
 | Figure | Value | Run |
 |---|---|---|
-| size | 556 x 275 um (0.153 mm2) | GDS from `make layout` |
+| size | 276 x 255 um (0.070 mm2), 556 x 275 um before | GDS from `make layout` |
 | DRC, KLayout deck and Magic | 0 errors | `signoff run signoff/postamp.toml` |
 | LVS against ip/sdl_postamp.spice | match | `signoff run signoff/postamp.toml` |
-| least loop margin, postamp alone, extracted (tt, ss_cold, ff_hot) | 55.8, 54.5, 60.4 deg | postamp_loops |
-| wire load of sense1, n1a, gout1, gout2, OUT, REF | 69, 70, 35, 54, 77, 86 fF | extracted netlist (`signoff extract signoff/postamp.toml`) |
+| wire load of the pair nodes (n1a to gout2b), OUT, OUTB | 18 to 26 fF, 15 fF, 12 fF | extracted netlist of `signoff run signoff/postamp.toml` |
+| wire load of sense1, sense1b, sense2, sense2b | 45, 48, 47, 40 fF | same |
 
-The rows run from the bottom: loop 1 capacitors, resistors, NMOS, PMOS and loop 2 capacitors, with a channel of metal3 tracks between each pair of rows. The stages stand in zones in signal order: LS1 with loop 1's control path, G1 with its replica, LS2 with G2 and its replica, the last stage with its replica and the clamp biases, then the two loop OTAs, whose nets are slow. Nets of more than one channel climb on metal4 near their pins.
-
-- Each replica stands beside the stage that it copies, in the same orientation. G1a and its replica alternate unit by unit, with dummies at both ends of each row of units.
-- Each OTA pair is split into two fingers a side in the order A B B A, with dummies at both ends.
-- In every channel the loop filters, the E plates and the control nodes lie above a VSS guard track, away from the stage outputs, and OUT runs between the supply tracks.
-- VSS runs along the bottom edge and VDD along the top. IN, NB and PB leave at the top edge above the first zone, and OUT and REF at the top edge 3 um apart beside the last stage.
-- F of loop 1 is drawn as 0.3 pF, because its wire adds about 0.15 pF to the 0.45 pF that sets its corner.
+- The fast part is two rows, NMOS facing up and PMOS facing down, in zones in signal order from LS1 to G3. Each pair is mirrored about its starving devices, with its PMOS inputs in a well of their own on the pair's shared node, and every other pair is turned end for end so that both nets between two pairs have the same length.
+- The replicas stand beside G1a and G2a in the same orientation.
+- The slow part stands above a substrate-tie strip across the block: the load, filter and control resistors, the OTAs with their pairs split A B B A in wells on otail1 and otail2, and the MIM capacitors in bands over the resistor rows.
+- The sense nodes carry about twice the wire of the pair nodes, because each runs past the guard to its load and filter resistors.
 
 ![Postamp layout (GDS from make layout)](plots/layout_postamp.png)
 
@@ -206,7 +204,7 @@ The architecture is the SML receiver of "Design of an integrated optical receive
 - Clock and data recovery (Section IV of that paper) is dropped. A continuous-time comparator with hysteresis replaces the clocked decision, and clock recovery will return later on the chip stream.
 - The TIA keeps its single stage with a diode-connected PMOS load, so its open-loop gain is a width ratio. An ambient loop in each TIA, new here, sources the grid's steady photocurrent back into IN, because an implant sees daylight and room light through the skin. R_f is 270 kohm, the most that leaves the dark TIA room for the 1.8 uA tail of the 2 uA row, because R_f sets most of the noise. 52 fF across R_f keeps the loop stable when DC light cuts the load off.
 - The difference amplifier is the push-pull inverter pair of Section III-B, AC coupled through 5 pF on each side, which Manchester coding allows. At 1.62 V a PMOS and an NMOS gate-source voltage leave no room for the diffusion tail, which arrives as common mode, so the NMOS and PMOS gates of each inverter are coupled and biased apart (2.5 pF each). The two inverters share one PMOS starving source and one NMOS sink from a local beta multiplier, so common mode is rejected ahead of the gain. NMOS diodes limit the gain, and their currents are mirrored into OUT. Replica-biased active resistors hold every gate at its bias inverter's level, and a power-up window ties the gates to their bias for the first 46 to 80 us after a 10 us supply ramp (diffamp_settle). The ambient loops run fast within the same window.
-- The replica-bias loops move from MHz to about 10 kHz and sense the first gain stage's input, ahead of any limiting, so that their gain and their settling hold from 20 nA to 2 uA. Each loop capacitor returns to a PMOS diode that follows VDD, so a supply step leaves the control devices' gate-source voltages alone.
-- The gain stages are NMOS inputs with PMOS current sources and NMOS diodes, not the current-starved push-pull inverters of Section III-C. A starved inverter whose starving devices are saturated has no low-frequency gain, and four recorded attempts to give it gain at every corner missed 60 dB or the settling row (see the notes on failures). This stays open.
-- The postamp ends at its last limiting stage. OUT is that stage's output and REF the threshold of its replica, and the comparator alone makes CMOS levels. Its hysteresis (about 30 mV) comes from one steered tail unit.
-- The last stage's low clamp has a bias of its own, and the comparator makes its own PMOS bias from NB. OUT is the highest-gain node, and anything that carried it back into the shared bias lines closed a loop around the whole chain.
+- The replica-bias loops move from MHz to about 10 kHz and sense the difference at the first gain stage's input, ahead of any limiting, so that their gain and their settling hold from 20 nA to 2 uA. A replica of the stage that each level shift feeds sets that level shift's common mode. Each loop capacitor returns to a diode that follows the rail of its control device, so a supply step leaves the control devices' gate-source voltages alone.
+- The gain stages are the current-starved push-pull inverters of Section III-C, limited by NMOS diodes, drawn as pairs that share their starving devices, so the postamp is pseudo-differential. A lone starved inverter whose starving devices are saturated has no low-frequency gain (note on current-starved gain inverters), but each side of a pair gains (gm_p + gm_n)/gm_d.
+- The postamp ends at its last limiting pair, whose outputs OUT and OUTB go to the comparator, which alone makes CMOS levels. Its hysteresis (about 30 mV) comes from one steered tail unit.
+- The comparator makes its own PMOS bias from NB. OUT and OUTB are the highest-gain nodes, and anything that carried them back into the shared bias lines would close a loop around the whole chain.

@@ -54,3 +54,7 @@ It misses 60 dB at tt and ff_hot. LS1 gain moves from 1.2 to 4.0 over corners, s
 - The gain from IN to OUT misses 60 dB at every corner, and the stages miss 10 MHz at ss_cold. LS2, at 0.46 to 0.74, is the cheapest place to find gain.
 - chips20n at tt reads 249 chip errors and prints no settle figure. With E wholly on VDD each control voltage starts at VDD, and loop 1 took about 160 us to settle even with a four times larger OTA tail. Loop 2 senses sense2 after three limiting stages, so at 20 nA sense2 is limited (265 mV peak to peak) and the mean error that drives the OTA is only 10 to 30 mV. ctl2 was still drifting from 1.11 to 0.75 V between 200 and 400 us.
 - postamp_ramp at ss_cold: 50 us after a 1 us ramp the replicas are still 50 mV from their operating point, because pstarve settles over about 100 us.
+
+## Outcome
+
+The gain stages became pairs of starved inverters that share their starving devices, where each side gains (gm_p + gm_n)/gm_d (note on the first cut of the pair postamp).
