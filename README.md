@@ -44,7 +44,7 @@ The receiver figures below come from `signoff sim signoff/downlink.toml BENCH --
 | out_levels: OUT - OUTB beyond the comparator's trip points, 20 nA | at least 0 mV | 539 mV over 30 samples (tt) | postamp extracted | out_levels |
 | ber_model_tt: model BER at 20 nA, tt alone | at most 1e-10 | 10^-30.2 | model from block benches, postamp extracted | model |
 | background_2u: 2 uA over 1 uA of steady background, with noise | 0 chip errors | 0 at all five corners | postamp extracted | background2u |
-| background_pwd: pulse-width distortion at 200 nA over 1 uA of background | at most 15% of a chip | 7.13% (ff_cold), 4.59% at tt | postamp extracted | background200n |
+| background_pwd: pulse-width distortion at 200 nA over 1 uA of background | at most 15% of a chip | 6.82% (ss_hot), 4.16% at tt | postamp extracted | background200n |
 | background_20n: 20 nA over 0.2 uA of background, shot and loop noise injected | 0 chip errors | 0 at all five corners | postamp extracted | background20n |
 | drift_20n: 20 nA with the background rising 0.1 nA/us from power-up | 0 chip errors | 0 at all five corners | postamp extracted | drift20n |
 | ambient_pm: ambient loops at 0.5, 1 and 4 uA, within and after the power-up window | at least 45 deg | 79.3 deg (ff_cold) | postamp extracted | stability |
@@ -85,6 +85,6 @@ The files in tests/cases/ (the light patterns and the seeded noise of each noisy
 
 ## Run time
 
-One chain transient, chips200n at tt with the postamp extracted, took 112 CPU-seconds on this machine with three other runs beside it (`signoff sim signoff/downlink.toml chips200n --corner tt`, user time of its one core), within the 3 CPU-minutes that the architecture allows each. The same run of the receiver before the ambient loops took 98 CPU-seconds beside it. chips20n at tt, with its noise, took 98 CPU-seconds with three other runs beside it. The decks that score chip errors alone take a largest time step of 30 ns, those that measure pulse widths 20 ns, and all take reltol 1e-3. The noise is a pwl() of time in a B source, which sets no breakpoints. As an I source's PWL with a 20 ns step, chips20n took 199 CPU-seconds.
+With the pair postamp, `signoff sim signoff/downlink.toml chips200n --corner tt`, the postamp's extraction included, took 306 CPU-seconds of user time with nine other runs beside it. It was not timed alone, so the 3 CPU-minutes that the architecture allows a chain transient is not shown for it (signoff/pending). With the class-A postamp the same transient took 112 CPU-seconds with three other runs beside it. The decks that score chip errors alone take a largest time step of 30 ns, those that measure pulse widths 20 ns, and all take reltol 1e-3. The noise is a pwl() of time in a B source, which sets no breakpoints.
 
-The whole of CI (`.ci/run`) on a fresh clone with an empty HOME took 33 min 6 s of wall time on 8 cores in the run that the results above come from, over the 30 minutes that CI aims at. Inside it the sign-off run of signoff/downlink.toml spent 1663 s on its spec checks and 230 s on its two planted faults, and that of signoff/postamp.toml 34 s on DRC and 21 s on the planted layout fault. With eight runs at once each chain transient takes about 2.5 times its CPU time alone, so CI time follows the sum of the runs' CPU time, and it varies with the machine's load: two earlier runs on this machine, with the same benches but a serial model bench and a finer start-up bench, took 27 min 24 s and 37 min 13 s, and every figure above was the same in all of them. A last run, after the README and pending were brought up to date, took 30 min 39 s. The note on CI past 30 minutes with the background rows says what was done and what it saved.
+The whole of CI (`.ci/run`) on a fresh clone with an empty HOME took 46 min 16 s of wall time on 8 cores with the pair postamp (SIGNOFF OPEN for the receiver, SIGNOFF PASS for the postamp), over the 30 minutes that CI aims at; every figure in the results table is the same in it. Inside it the sign-off run of signoff/downlink.toml spent 2391 s on its spec checks and 269 s on its two planted faults. With the class-A postamp CI took 27 min 24 s to 37 min 13 s. The pair postamp's small-signal benches retry their operating points, and its chain transients take longer; the CI time stands in signoff/pending.

@@ -56,7 +56,7 @@ Every figure below comes from `signoff sim signoff/downlink.toml BENCH` at the f
 | out_levels: OUT - OUTB beyond the comparator's trip points, 20 nA | at least 0 mV | 539 mV over 30 samples (tt) | postamp extracted | out_levels |
 | ber_model_tt: model BER at 20 nA, tt alone | at most 1e-10 | 10^-30.2 | model from block benches, postamp extracted | model |
 | background_2u: 2 uA over 1 uA of steady background, with noise | 0 chip errors | 0 at all five corners | postamp extracted | background2u |
-| background_pwd: pulse-width distortion at 200 nA over 1 uA of background | at most 15% of a chip | 7.13% (ff_cold), 4.59% at tt | postamp extracted | background200n |
+| background_pwd: pulse-width distortion at 200 nA over 1 uA of background | at most 15% of a chip | 6.82% (ss_hot), 4.16% at tt | postamp extracted | background200n |
 | background_20n: 20 nA over 0.2 uA of background, shot and loop noise injected | 0 chip errors | 0 at all five corners | postamp extracted | background20n |
 | drift_20n: 20 nA with the background rising 0.1 nA/us from power-up | 0 chip errors | 0 at all five corners | postamp extracted | drift20n |
 | ambient_pm: ambient loops at 0.5, 1 and 4 uA, within and after the power-up window | at least 45 deg | 79.3 deg (ff_cold) | postamp extracted | stability |
@@ -76,11 +76,11 @@ A direct background b puts 2b on the lit grid, which also collects the diffusion
 | Pattern | Background, direct | Result (worst corner) | Row |
 |---|---|---|---|
 | 2 uA pp | 1 uA steady | 0 chip errors at every corner | background_2u |
-| 200 nA pp | 1 uA steady | pulse-width distortion 7.13% (ff_cold) | background_pwd |
+| 200 nA pp | 1 uA steady | pulse-width distortion 6.82% (ss_hot) | background_pwd |
 | 20 nA pp | 0.2 uA steady, with the grids' shot noise and the loops' noise | 0 chip errors at every corner | background_20n |
 | 20 nA pp | rising 0.1 nA/us from power-up | 0 chip errors at every corner | drift_20n |
 
-All of these carry 1 nA rms of injected noise on the lit grid (sign-off run, postamp extracted). At 20 nA the background is limited by the grids' own shot noise: 3 uA of grid current, 1 uA of direct background, carries 1.39 nA rms over 2 MHz, more than the noise row allows the whole chain.
+All of these carry 1 nA rms of injected noise on the lit grid (sign-off run in CI, pair postamp extracted). At 20 nA the background is limited by the grids' own shot noise: 3 uA of grid current, 1 uA of direct background, carries 1.39 nA rms over 2 MHz, more than the noise row allows the whole chain.
 
 The sensitivity against background below is an estimate, and it and the table of fast changes after it were taken with the class-A postamp, before the pairs, and not run again. The chain's own noise comes from .noise with the background's DC on both grids (noise bench, sign-off run of the class-A postamp), the grids' shot noise is 2 q I over 1 kHz to 2 MHz, and the amplitude for a BER of 1e-10 uses the model's eye and offset at the same corner (model bench, sign-off run): i_pp = 2 (6.4 sigma + offset) / eye. The chain's noise first falls with background, because the TIAs then run with forward current in R_f and more gain.
 
