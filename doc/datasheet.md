@@ -106,7 +106,7 @@ When the background rises, the TIAs carry the step as forward current, the lit g
 
 The model (downlink/model.py) predicts the BER at 20 nA and the pulse-width distortion at 200 nA from the blocks' own benches. Its bench (downlink/model_bench.py, the bench called model) runs at the corner that signoff gives it, through signoff's header and netlists, so its figures come from the same corner and from the extracted postamp. It runs tia_ac, diffamp_ac, postamp_gain, postamp_loop, postamp_swing, comparator_tran, comparator_noise and the noise bench once, and the offset bench once without mismatch and once for each of the offset row's 30 seeds. At tt it also runs chips200n and compares the two pulse-width distortions.
 
-- The small-signal chain is the product of the measured responses of the TIA, the difference amplifier and each of the postamp's eight stages, interpolated in log frequency. Below 100 kHz it follows the loops' closed-loop peaking (2.1 times the 500 kHz value at sense1 near 31 kHz), which first-order corners miss.
+- The small-signal chain is the product of the measured responses of the TIA, the difference amplifier and each of the postamp's nine stages, interpolated in log frequency. Below 100 kHz it follows the loops' closed-loop peaking (2.1 times the 500 kHz value at sense1 near 31 kHz), which first-order corners miss.
 - The eye is the worst sampled value of the Manchester PRBS7 at 20 nA through that chain, with the detector's tail reaching OUT through the least CMRR of the difference amplifier with either sign. It is sampled at the chip centres after the latency of the model's own CHIP and taken over half the amplitude. It is referred to the input by the chain's 500 kHz transimpedance, like the noise and offset, so it can exceed 1 where the chain has more gain below 500 kHz.
 - Sigma is in_noise_wide_na, the noise bench's input-referred noise from 1 kHz to 100 MHz, with the comparator's own noise added in quadrature.
 - The offset is the spread of the 30 mismatch samples at 3 sigma, plus the corner's offset without mismatch, plus the farther trip point of the comparator from OUT's rest, each referred to the input and each by its magnitude. The model takes the offset row's samples at every corner, as the row now does.
@@ -115,19 +115,19 @@ The model (downlink/model.py) predicts the BER at 20 nA and the pulse-width dist
 
 | Corner | Transimpedance to OUT | Eye at 20 nA | Sigma | Offset (3 sigma spread, without mismatch) | log10 BER at 20 nA | Model pwd at 200 nA | Transistors' pwd at 200 nA |
 |---|---|---|---|---|---|---|---|
-| tt | 391 Mohm | 0.883 | 0.702 nA | 1.78 nA (1.51, 0.07) | -23.3 | 9.32% | 4.80% |
-| ss_cold | 609 Mohm | 1.037 | 0.620 nA | 2.99 nA (2.45, 0.35) | -32.2 | 16.5% | 7.86% |
-| ss_hot | 640 Mohm | 1.013 | 0.677 nA | 1.79 nA (1.35, 0.27) | -34.5 | 12.7% | 7.12% |
-| ff_cold | 176 Mohm | 0.807 | 0.781 nA | 3.53 nA (2.75, 0.50) | -8.51 | 7.07% | 7.14% |
-| ff_hot | 180 Mohm | 0.874 | 0.820 nA | 4.47 nA (3.46, 0.78) | -7.00 | 5.57% | 4.80% |
+| tt | 465 Mohm | 0.946 | 0.652 nA | 1.97 nA (1.86, 0.08) | -30.2 | 5.03% | 5.31% |
+| ss_cold | 664 Mohm | 0.986 | 0.582 nA | 1.77 nA (1.41, 0.34) | -43.5 | 3.81% | 6.74% |
+| ss_hot | 638 Mohm | 1.021 | 0.614 nA | 1.73 nA (1.57, 0.13) | -43.0 | 4.71% | 6.88% |
+| ff_cold | 412 Mohm | 0.891 | 0.721 nA | 2.46 nA (1.99, 0.43) | -18.8 | 4.17% | 5.25% |
+| ff_hot | 668 Mohm | 0.933 | 0.745 nA | 2.00 nA (1.37, 0.61) | -22.4 | 3.99% | 5.31% |
 
-Figures are from the model bench of the sign-off run (model), the transistors' pulse-width distortion from chips200n of the same run (postamp extracted). The BER misses 1e-10 at both fast corners because the residual offset there, referred to the input, is two to three times that at tt (note on the residual offset at the fast corners). The offset row now takes its 30 samples at every corner and shows the same miss (3.62 nA at ff_hot). The 30 samples differ from those of the last release although the seeds are the same, because the ambient loops' devices draw their own mismatch first, so the spread at tt reads 1.51 nA where it read 1.16. At 200 nA the chain limits from LS1 onwards, and the model's pulse-width distortion is 4.53% of a chip from the transistors' at tt, over the 4% allowed. Its limits and loops are simpler than the circuit's, and at the slow corners it reads about twice the transistors' figure (note on the model's pulse-width distortion).
+Figures are from the model bench of the sign-off run in CI (model), the transistors' pulse-width distortion from chips200n of the same run, with the pair postamp extracted. The BER meets 1e-10 at every corner, worst at ff_cold, where the residual offset under mismatch is largest. The model's pulse-width distortion agrees with the transistors' within 0.28% of a chip at tt, where the agreement row is judged; at the other corners the model reads 1 to 3% of a chip under the transistors.
 
 ![Transfer of the chain from the model and from the transistors, and the input-referred noise density, tt (model bench, sign-off run, postamp extracted)](plots/transfer_noise_tt.png)
 
 ![Model BER against amplitude at each corner, with the transistors' chip-error runs at 10 and 20 nA marked (model bench and chips10n, chips20n of the sign-off run, postamp extracted)](plots/ber_model.png)
 
-The transistors' runs at 10 and 20 nA carry 1 nA rms of seeded noise, more than the receiver's own 0.70 to 0.82 nA, measured at 0.976 to 0.978 nA in each run, and received all 254 chips at every corner. With no mismatch in those runs, they show the eye, not the offset that the model adds. The runs before this release injected trrandom, which in a full chip deck changed only at other sources' breakpoints and carried no noise to speak of (note on chip benches without their injected noise).
+The transistors' runs at 10 and 20 nA carry 1 nA rms of seeded noise, more than the receiver's own 0.58 to 0.74 nA, measured at 0.976 to 0.985 nA in each run, and received all 254 chips at every corner. With no mismatch in those runs, they show the eye, not the offset that the model adds. The runs before this release injected trrandom, which in a full chip deck changed only at other sources' breakpoints and carried no noise to speak of (note on chip benches without their injected noise).
 
 ## Blocks
 
