@@ -20,7 +20,7 @@ The receiver turns the photocurrents of a two-grid SML detector into Manchester 
 | Supply | 1.62 to 1.98 V |
 | Temperature | 0 to 70 C |
 | Chip rate | 1 Mchip/s, Manchester (a one is sent low then high) |
-| Detector | 0.041 A/W, 149 fF per grid, diffusion tail common to both grids |
+| Detector | 0.041 A/W, 149 fF per grid, a diffusion tail common to both grids with the same charge as the lit grid's fast current (charge fraction 1), following the light through a first-order 1 us low-pass |
 | Photocurrent | 20 nA to 2 uA peak-to-peak differential |
 | Background light | up to 1 uA direct (2 uA on the lit grid, 1 uA on the dark grid) at 200 nA and 2 uA, up to 0.2 uA at 20 nA |
 | Load on CHIP | a kit inverter and 10 fF |
